@@ -1,13 +1,8 @@
-CELLS := $(basename $(notdir $(wildcard xschem/cells/*.cell)))
+CELLS := $(basename $(notdir $(wildcard xschem/*.sch)))
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all netlist schematics
+.PHONY: all netlist
 all: netlist
-
-schematics: $(CELLS:%=xschem/%.sch)
-
-xschem/%.sch: xschem/cells/%.cell xschem/draw.py
-	python3 xschem/draw.py --out xschem $<
 
 netlist: $(CELLS:%=build/netlist/%.spice)
 

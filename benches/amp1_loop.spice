@@ -17,14 +17,14 @@ rmux vth cap 1k
 
 * FIRST STAGE IN RESET
 * The loop is broken at the inverting gate, which the probe drives from ampin1.
-xcaps1 cap ampin1 out1 caps1
+xcaps1 cap ampin1 out1 0 caps1
 xsfb1 ampin1 out1 avdd 0 avdd 0 tgate
 vprobe ampin1 gate1 dc 0 ac 0
 iprobe 0 ampin1 dc 0 ac 0
 xamp1 avdd 0 vamp gate1 out1 vbn vcn vcp vbp ota1
 
 * SECOND STAGE IN RESET
-xcaps2 out1 ampin2 out2 caps2
+xcaps2 out1 ampin2 out2 0 caps2
 xamp2 avdd 0 vamp ampin2 out2 vbn vcn vcp vbp ota2
 xsfb2 ampin2 out2 avdd 0 avdd 0 tgate_small
 xlatch avdd 0 out2 vamp 0 q latch

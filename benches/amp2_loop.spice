@@ -16,13 +16,13 @@ cvth vth 0 2p
 rmux vth cap 1k
 
 * FIRST STAGE IN RESET
-xcaps1 cap ampin1 out1 caps1
+xcaps1 cap ampin1 out1 0 caps1
 xsfb1 ampin1 out1 avdd 0 avdd 0 tgate
 xamp1 avdd 0 vamp ampin1 out1 vbn vcn vcp vbp ota1
 
 * SECOND STAGE IN RESET
 * The loop is broken at the inverting gate, which the probe drives from ampin2.
-xcaps2 out1 ampin2 out2 caps2
+xcaps2 out1 ampin2 out2 0 caps2
 xsfb2 ampin2 out2 avdd 0 avdd 0 tgate_small
 vprobe ampin2 gate2 dc 0 ac 0
 iprobe 0 ampin2 dc 0 ac 0

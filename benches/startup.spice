@@ -26,10 +26,10 @@ cvth vth 0 2p
 rmux vth cap 1k
 
 * BOTH STAGES IN RESET
-xcaps1 cap ampin1 out1 caps1
+xcaps1 cap ampin1 out1 0 caps1
 xsfb1 ampin1 out1 avdd 0 avdd 0 tgate
 xamp1 avdd 0 vamp ampin1 out1 vbn vcn vcp vbp ota1
-xcaps2 out1 ampin2 out2 caps2
+xcaps2 out1 ampin2 out2 0 caps2
 xsfb2 ampin2 out2 avdd 0 avdd 0 tgate_small
 xamp2 avdd 0 vamp ampin2 out2 vbn vcn vcp vbp ota2
 xlatch avdd 0 out2 vamp 0 q latch

@@ -15,12 +15,12 @@ xbias avdd avss en vbn vcn vcp vbp bias
 xmux avdd avss vin vth cap track_g track_gb cmp_g cmp_gb mux
 
 * FIRST STAGE
-xcaps1 cap ampin1 out1 caps1
+xcaps1 cap ampin1 out1 avss caps1
 xamp1 avdd avss vamp ampin1 out1 vbn vcn vcp vbp ota1
 xsfb1 ampin1 out1 res1_g res1_gb avdd avss tgate
 
 * SECOND STAGE
-xcaps2 out1 ampin2 out2 caps2
+xcaps2 out1 ampin2 out2 avss caps2
 xamp2 avdd avss vamp ampin2 out2 vbn vcn vcp vbp ota2
 xsfb2 ampin2 out2 res2_g res2_gb avdd avss tgate_small
 
