@@ -50,14 +50,15 @@ def figures(log):
     return found
 
 
-def worst(log, name, parts):
+def worst(log, groups):
     found = figures(log)
-    values = []
-    for part in parts:
-        if part not in found:
-            raise RecordError(f"{log}: no figure {part}")
-        values.extend(found[part])
-    print(f"{name} = {max(values):.6g}")
+    for name, parts in groups:
+        values = []
+        for part in parts:
+            if part not in found:
+                raise RecordError(f"{log}: no figure {part}")
+            values.extend(found[part])
+        print(f"{name} = {max(values):.6g}")
 
 
 def main(argv=None):
@@ -65,14 +66,17 @@ def main(argv=None):
     parser.add_argument("mode", choices=["count", "wake", "worst"])
     parser.add_argument("--record", help="default: decisions.txt in the run folder")
     parser.add_argument("--log", help="default: run.log in the run folder")
-    parser.add_argument("--name", help="worst: the figure to print")
-    parser.add_argument("--of", nargs="+", default=[], help="worst: the figures to compare")
+    parser.add_argument("--name", action="append", default=[], help="worst: a figure to print")
+    parser.add_argument("--of", nargs="+", action="append", default=[],
+                        help="worst: the figures to compare, once for each --name")
     args = parser.parse_args(argv)
     try:
         if args.mode == "worst":
-            if not args.name or len(args.of) < 2:
-                raise RecordError("worst needs --name and at least two figures in --of")
-            worst(args.log or run_folder() / "run.log", args.name, args.of)
+            if not args.name or len(args.name) != len(args.of):
+                raise RecordError("worst needs one --of for each --name")
+            if any(len(parts) < 2 for parts in args.of):
+                raise RecordError("worst needs at least two figures in each --of")
+            worst(args.log or run_folder() / "run.log", zip(args.name, args.of))
         else:
             record = args.record or run_folder() / "decisions.txt"
             (count if args.mode == "count" else wake)(record)

@@ -153,3 +153,25 @@ def test_worst_fails_on_a_garbled_figure():
                           "--name", "avdd_na", "--of", "avdd_run_na", "avdd_stop_na"],
                          capture_output=True, text=True)
     assert run.returncode != 0
+
+
+@pytest.mark.parametrize("first, second", [(3, 7), (7, 3)])
+def test_worst_keeps_each_group_apart(tmp_path, first, second):
+    log = tmp_path / "run.log"
+    log.write_text(f"avdd_run_na = {first}\navdd_stop_na = {second}\n"
+                   f"dvdd_run_na = {second * 100}\ndvdd_stop_na = {first * 100}\n")
+    run = subprocess.run([sys.executable, SCRIPT, "worst", "--log", log,
+                          "--name", "avdd_na", "--of", "avdd_run_na", "avdd_stop_na",
+                          "--name", "dvdd_na", "--of", "dvdd_run_na", "dvdd_stop_na"],
+                         capture_output=True, text=True)
+    assert run.returncode == 0
+    assert run.stdout.split("\n")[:2] == ["avdd_na = 7", "dvdd_na = 700"]
+
+
+def test_worst_fails_on_a_name_without_figures(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("avdd_run_na = 3\navdd_stop_na = 7\n")
+    run = subprocess.run([sys.executable, SCRIPT, "worst", "--log", log,
+                          "--name", "avdd_na", "--of", "avdd_run_na", "avdd_stop_na",
+                          "--name", "dvdd_na"], capture_output=True, text=True)
+    assert run.returncode != 0
