@@ -1,7 +1,7 @@
 * Estimated wire capacitance of the schematic core. Each line names the block that
 * will own the wire; its lines go when that block is drawn.
 
-.subckt wire_loads avss vin vth vamp en q cap ampin1 out1 ampin2 out2 vbn vcn vcp vbp
+.subckt wire_loads avss vin vth vamp en q out2 vbn vcn vcp vbp
 + res1_g res1_gb res2_g res2_gb track_g track_gb cmp_g cmp_gb latch_g
 
 * INPUTS
@@ -12,10 +12,6 @@ cw_en en avss 5f             $ bias
 cw_q q avss 5f               $ latch
 
 * SIGNAL PATH
-cw_cap cap avss 10f          $ mux
-cw_ampin1 ampin1 avss 5f     $ caps1
-cw_out1 out1 avss 15f        $ ota1
-cw_ampin2 ampin2 avss 5f     $ caps2
 cw_out2 out2 avss 15f        $ ota2
 
 * BIAS LINES
