@@ -23,16 +23,16 @@ cvamp vamp 0 10p
 vvth vth_src 0 0.9
 rvth vth_src vth 1k
 cvth vth 0 2p
-rmux vth cap 1k
+vvin vin_src 0 0.9
+rvin vin_src vin 1k
+cvin vin 0 2p
 
-* BOTH STAGES IN RESET
-xcaps1 cap ampin1 out1 0 caps1
-xsfb1 ampin1 out1 avdd 0 avdd 0 tgate
-xamp1 avdd 0 vamp ampin1 out1 vbn vcn vcp vbp ota1
-xcaps2 out1 ampin2 out2 0 caps2
-xsfb2 ampin2 out2 avdd 0 avdd 0 tgate_small
-xamp2 avdd 0 vamp ampin2 out2 vbn vcn vcp vbp ota2
+* CORE IN RESET
+* Both feedback switches and the threshold gate are closed, the input gate is open.
+.include $ROOT/spice/wire_loads.spice
+xcore avdd 0 vin vth vamp vbn vcn vcp vbp avdd 0 0 avdd avdd 0 avdd 0 out2 amp_core
 xlatch avdd 0 out2 vamp 0 q latch
+xwires 0 vin vth vamp en q out2 vbn vcn vcp vbp avdd 0 avdd 0 avdd 0 0 avdd 0 wire_loads
 
 * FORCED OPERATING POINT
 * Guesses near the running state, so that the reference does not depend on the start-up circuit.
@@ -42,7 +42,7 @@ xlatch avdd 0 out2 vamp 0 q latch
 * lines have settled, which would read as a late settling time, so this bench uses gear.
 .option method=gear
 
-.save i(vib) v(out1) v(out2)
+.save i(vib) v(xcore.out1) v(out2)
 
 .control
 * REFERENCE
@@ -66,7 +66,7 @@ echo "final_current_error = $&final_error"
 * A start-up that ends away from the reference gives no settling time.
 if final_error < 0.01
   let ierr = abs(ibias - op1.iref) / op1.iref
-  let err1 = abs(v(out1) - v(out1)[last])
+  let err1 = abs(v(xcore.out1) - v(xcore.out1)[last])
   let err2 = abs(v(out2) - v(out2)[last])
   meas tran t_bias when ierr = 0.01 cross = last
   meas tran t_out1 when err1 = 1m cross = last
