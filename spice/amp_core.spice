@@ -18,15 +18,4 @@ xcaps2 out1 ampin2 out2 avss caps2
 xamp2 avdd avss vamp ampin2 out2 vbn vcn vcp vbp ota2
 xsfb2 ampin2 out2 res2_g res2_gb avdd avss tgate_small
 
-* WIRE ESTIMATES
-xwires avss cap ampin1 out1 ampin2 amp_core_wires
-
 .ends amp_core
-
-* Estimated wires of the nets that run only inside amp_core, until it is drawn
-.subckt amp_core_wires avss cap ampin1 out1 ampin2
-cw_cap cap avss 10f          $ mux
-cw_ampin1 ampin1 avss 5f     $ caps1
-cw_out1 out1 avss 15f        $ ota1
-cw_ampin2 ampin2 avss 5f     $ caps2
-.ends amp_core_wires
