@@ -19,29 +19,23 @@ vlatch latch 0 pwl(0 0 175n 0 176n {dvdd} 200n {dvdd} 201n 0 375n 0 376n {dvdd} 
 xdut dvdd 0 res1 res2 track cmp latch res1_g res1_gb res2_g res2_gb track_g track_gb cmp_g cmp_gb latch_g drivers
 
 * LOADS
-vmid mid 0 0.9
+* The switch gates are loaded by the amplifier core with its own gate wires, and by the
+* estimated runs from the drivers to the core and the latch.
+.include $ROOT/spice/wire_loads.spice
+ven en 0 {vdd}
+xbias avdd 0 en vbn vcn vcp vbp bias
+vvamp vamp 0 0.9
 vvin vin_src 0 0.3
 rvin vin_src vin 1k
 cvin vin 0 2p
 vvth vth_src 0 1.3
 rvth vth_src vth 1k
 cvth vth 0 2p
-xsfb1 mid out1 res1_g res1_gb avdd 0 tgate
-cout1 out1 0 1.6p
-xsfb2 mid out2 res2_g res2_gb avdd 0 tgate
-cout2 out2 0 65f
-xmux avdd 0 vin vth cap track_g track_gb cmp_g cmp_gb mux
-ccap cap mid 1p
-xlatch avdd 0 mid mid latch_g q latch
-cw_res1_g res1_g 0 10f
-cw_res1_gb res1_gb 0 10f
-cw_res2_g res2_g 0 5f
-cw_res2_gb res2_gb 0 5f
-cw_track_g track_g 0 10f
-cw_track_gb track_gb 0 10f
-cw_cmp_g cmp_g 0 10f
-cw_cmp_gb cmp_gb 0 10f
-cw_latch_g latch_g 0 10f
+xcore avdd 0 vin vth vamp vbn vcn vcp vbp track_g track_gb cmp_g cmp_gb
++ res1_g res1_gb res2_g res2_gb out2 amp_core
+xlatch avdd 0 out2 vamp latch_g q latch
+xwires 0 vin vth vamp en q out2 vbn vcn vcp vbp res1_g res1_gb res2_g res2_gb
++ track_g track_gb cmp_g cmp_gb latch_g wire_loads
 
 .tran 0.02n 450n
 
