@@ -117,3 +117,56 @@ Findings of the second review
      - The wake-up time is taken at the rise of valid, and the measurement fails when dout is
        wrong there, for both polarities.
      - ``wake``; the decision-timing tests include a record whose first valid decision is wrong
+
+Findings of the layout and model review
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The nominal threshold is only 0.04 to 0.4 mV, so a model that returns zero, or one with the
+       sign of Sfb2's injection reversed, meets the 0.5 mV agreement row.
+     - the agreement row cannot fail
+     - The model is to be compared on mismatch samples as well, each with its own block figures
+       from the same netlist, in a project row that a zero model misses.
+     - Not built yet: the model and its ``model`` bench are pending.
+   * - C2
+     - Drawing the leaves one by one would drop the wire estimates of ``cap``, ``ampin1``,
+       ``out1``, ``ampin2``, ``out2`` and the switch-gate lines, and no extracted run would hold
+       the coupling of those lines onto ``ampin1`` and ``ampin2``.
+     - extracted figures optimistic
+     - One drawn cell, ``amp_core``, places the drawn leaves and wires every net between them.
+       Its flat extraction is simulated in every whole-circuit bench and in the offset search, and
+       ``spice/wire_loads.spice`` keeps estimates only for the runs outside it.
+     - Every whole-circuit row of ``signoff/iguzero.toml`` on the extracted ``amp_core``; DRC,
+       LVS and ``amp_core_gain`` in ``signoff/amp_core.toml``
+   * - C3
+     - caps1 and caps2 had no substrate pin, so the bottom-plate capacitance to substrate would land
+       on a node that the schematic does not have.
+     - blocks the first extracted run
+     - Both arrays gained an ``avss`` pin, which is their substrate-tap ring in the layout, and
+       every drawn leaf has its own taps.
+     - LVS of caps1, caps2 and ``amp_core`` in ``signoff/amp_core.toml``
+   * - C4
+     - The loop benches put an ideal 1 kOhm resistor in place of the closed threshold gate and kept
+       their own wire estimates, and a stiff ``vth`` source was never tried.
+     - hides margin, an ideal element stands in for a block
+     - ``amp1_loop`` and ``amp2_loop`` break the loop at the amplifier's input gate inside the
+       extracted ``amp_core``, with the real mux held in track, and run once with the bench's
+       ``vth`` source and once with a stiff one (1 Ohm, 100 pF). Both margins are printed and the
+       row holds the smaller.
+     - ``amp1_stability``, ``amp2_stability`` at every corner; the loop-break tests
+   * - C5
+     - With Sfb1 open, compare-phase ``.noise`` of AMP1 finds ``ampin1`` at a leakage-set level and
+       reports a saturated amplifier.
+     - noise figure invalid
+     - The compare-phase ``.noise`` is to hold the reset operating point with a very large
+       resistor across Cfb1 and check ``out1`` in the same run.
+     - Not built yet: the ``noise`` bench is pending with the model.

@@ -87,19 +87,22 @@ class NgspiceRun:
             lines.append(line.rstrip("\n"))
         return lines
 
-    def advance(self, stop):
+    def advance(self, *stops):
         if self.running:
-            self.send("delete all", stop, "resume")
+            self.send("delete all", *stops, "resume")
         else:
-            self.send(stop, f"tran {self.step:.3g} {self.end:.6g}")
+            self.send(*stops, f"tran {self.step:.3g} {self.end:.6g}")
             self.running = True
         return self.last("time")
 
     def run_to(self, instant):
         if instant >= self.end:
             raise SearchError(f"{instant:.6g} s lies beyond the end of the run, {self.end:.6g} s")
-        now = self.advance(f"stop when time = {instant:.12g}")
-        if abs(now - instant) > 1e-12 + 1e-6 * instant:
+        # ngspice lands on the instant itself as a rule, but once in a few hundred stops on the
+        # extracted core it passed the instant by; the second condition then stops it within
+        # one time step.
+        now = self.advance(f"stop when time = {instant:.12g}", f"stop when time >= {instant:.12g}")
+        if not -1e-12 <= now - instant <= self.step + 1e-12:
             raise SearchError(f"ngspice stopped at {now:.6g} s, not {instant:.6g} s")
 
     def run_until_above(self, vector, level):
