@@ -91,8 +91,11 @@ proc bar {x0 x1 span} {
 }
 
 # OTA
-# spec holds the unit sizes and patterns, with rows listed from the bottom up.
+# spec holds the unit sizes and patterns, with rows listed from the bottom up. The mirror
+# cascodes take the sinks' width unless mirror_casc_w is given.
 proc ota_draw {cell spec} {
+    set spec [dict merge {casc_l 0.5 mirror_l 1 mirror_casc_l 0.5} $spec]
+    if {![dict exists $spec mirror_casc_w]} { dict set spec mirror_casc_w [dict get $spec mirror_w] }
     dict with spec {}
     file mkdir build/layout
     file delete -force build/layout/$cell.gds
@@ -121,10 +124,12 @@ proc ota_draw {cell spec} {
     set x(tail) [expr {$left + 0.61}]
 
     set mirror_x0 [expr {$x(tail) + 0.61}]
-    set mirror_right [expr {$mirror_x0 + 2.0 + 1.58}]
+    set mirror_width [expr {2 * [half [expr {max($mirror_l, $mirror_casc_l)}] 1]}]
+    set mirror_pitch [expr {$mirror_width + 0.42}]
+    set mirror_right [expr {$mirror_x0 + $mirror_pitch + $mirror_width}]
     set fold_nf [expr {2 * [llength [lindex $fold_rows 0]]}]
     set fold_right [expr {$x0 + 2 * [half 1 $fold_nf] + 0.36}]
-    set casc_width [expr {2 * [half 0.5 $casc_nf]}]
+    set casc_width [expr {2 * [half $casc_l $casc_nf]}]
     set casc_right [expr {$x0 + 0.36 + 4 * $casc_width + 3 * 0.42}]
 
     # Right channel risers from the inside out: vbp, vcp, vcn, m, out, with a free track
@@ -250,42 +255,43 @@ proc ota_draw {cell spec} {
     # above, vcn) sit A B and the mirror devices (contacts below, m) B A, so that each side's
     # stack has its centroid in the middle. s1 and s2 cross on metal2 in the gap.
     set upper_top [expr {$upper + $pair_w / 2.0}]
-    set casc_n [expr {$upper_top - $mirror_w / 2.0}]
-    set sink [expr {$casc_n - $mirror_w - 1.4}]
+    set casc_n [expr {$upper_top - $mirror_casc_w / 2.0}]
+    set casc_n_bottom [expr {$casc_n - $mirror_casc_w / 2.0}]
+    set sink [expr {$casc_n_bottom - $mirror_w / 2.0 - 1.4}]
     set sink_top [expr {$sink + $mirror_w / 2.0}]
     set level(s1) [expr {$sink_top + 0.95}]
     set level(s2) [expr {$sink_top + 0.45}]
     set cols {}
     set sources {}
     foreach top {A B} bottom {B A} k {0 1} {
-        set xc [expr {$mirror_x0 + 0.79 + $k * 2.0}]
+        set xc [expr {$mirror_x0 + $mirror_width / 2 + $k * $mirror_pitch}]
         lappend cols $xc
-        device mirror_casc$k nfet_01v8 $mirror_w 0.5 1 $xc $casc_n 1 0
-        device mirror_sink$k nfet_01v8 $mirror_w 1 1 $xc $sink 0 1
+        device mirror_casc$k nfet_01v8 $mirror_casc_w $mirror_casc_l 1 $xc $casc_n 1 0
+        device mirror_sink$k nfet_01v8 $mirror_w $mirror_l 1 $xc $sink 0 1
         set node [expr {$top eq "A" ? "s1" : "s2"}]
-        set xs [strip $xc 0.5 1 0]
-        vline metal1 $xs [expr {$level($node) - 0.16}] [expr {$casc_n - $mirror_w / 2.0}] 0.23
+        set xs [strip $xc $mirror_casc_l 1 0]
+        vline metal1 $xs [expr {$level($node) - 0.16}] $casc_n_bottom 0.23
         lappend joins($node) $xs
-        set drain($top) [strip $xc 0.5 1 1]
+        set drain($top) [strip $xc $mirror_casc_l 1 1]
         set node [expr {$bottom eq "A" ? "s1" : "s2"}]
-        set xs [strip $xc 1 1 1]
+        set xs [strip $xc $mirror_l 1 1]
         vline metal1 $xs $sink_top [expr {$level($node) + 0.16}] 0.23
         lappend joins($node) $xs
-        lappend sources [strip $xc 1 1 0]
+        lappend sources [strip $xc $mirror_l 1 0]
     }
     track $level(s1) $joins(s1)
     track $level(s2) $joins(s2)
-    set offset [expr {min(1.0, $mirror_w / 2.0 - 0.4)}]
+    set offset [expr {min(1.0, $mirror_casc_w / 2.0 - 0.4)}]
     set level(mirror_m) [expr {$casc_n + $offset}]
     set level(out) [expr {$casc_n - $offset}]
     track $level(mirror_m) [list $drain(A) $x(m)]
     track $level(out) [list $drain(B) $x(out)]
     hline metal2 $x(out) $width $level(out)
     track $sink [concat $sources $ring_right]
-    set vcn_span [pads nfet $casc_n $mirror_w top]
+    set vcn_span [pads nfet $casc_n $mirror_casc_w top]
     set m_span [pads nfet $sink $mirror_w bottom]
-    bar [expr {[lindex $cols 0] - 0.23}] [expr {$x(vcn) + 0.16}] $vcn_span
-    bar [expr {[lindex $cols 0] - 0.48}] [expr {$x(m) + 0.16}] $m_span
+    bar [expr {[lindex $cols 0] - $mirror_casc_l / 2.0 + 0.02}] [expr {$x(vcn) + 0.16}] $vcn_span
+    bar [expr {[lindex $cols 0] - $mirror_l / 2.0 + 0.02}] [expr {$x(m) + 0.16}] $m_span
     set level(vcn_bottom) [lindex $vcn_span 0]
     set level(m_bottom) [lindex $m_span 0]
 
@@ -312,10 +318,10 @@ proc ota_draw {cell spec} {
     set first {}
     foreach unit {A B B A} k {0 1 2 3} {
         set xc [expr {$x0 + 0.18 + $casc_width / 2 + $k * ($casc_width + 0.42)}]
-        device casc$k pfet_01v8 $casc_w 0.5 $casc_nf $xc $casc_y 1 0
-        if {$k == 0} { set first [expr {[gate $xc 0.5 $casc_nf 0] - 0.23}] }
+        device casc$k pfet_01v8 $casc_w $casc_l $casc_nf $xc $casc_y 1 0
+        if {$k == 0} { set first [expr {[gate $xc $casc_l $casc_nf 0] - $casc_l / 2.0 + 0.02}] }
         for {set i 0} {$i <= $casc_nf} {incr i} {
-            set xs [strip $xc 0.5 $casc_nf $i]
+            set xs [strip $xc $casc_l $casc_nf $i]
             if {$i % 2} {
                 lappend [expr {$unit eq "A" ? "m" : "out"}] $xs
             } else {
