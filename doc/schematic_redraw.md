@@ -35,3 +35,5 @@ A unique match means the same devices on the same nets, and netgen reports any d
 | caps2 | 25 | 4 | Circuits match uniquely; the new pin avss has no counterpart, as intended |
 
 Devices and nets are counted in the netlist, and the nets include the ports. The two capacitor arrays are regular, so `xschem/caps.py` types out `caps1.sch` and `caps2.sch`, as their schematics say. They gained one pin, `avss`, which connects no device in the schematic. In the layout it is the substrate-tap ring under the arrays, so the bottom-plate capacitance to substrate lands on a net that the schematic has. netgen reports it as a pin with no match in the old netlist and matches every device and every other net. netgen merges the series resistors R1 and R2 of `bias` before it compares, so its summary shows 31 devices and 21 nets for that leaf.
+
+The comparison above was made when the leaves were redrawn. AMP1's cascodes were resized afterwards, so `ota1` no longer equals that netlist (see the note on AMP1's gain at the crossings in `doc/failures`).
