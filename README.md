@@ -23,28 +23,30 @@ end of compare and the sequencer registers its output as `dout`.
 
 ## Results
 
-All figures come from the schematic (every leaf simulated from its xschem netlist with junction
-areas and estimated wire loads; nothing is drawn yet), in the run `signoff run
-signoff/iguzero.toml` that CI makes. The typical column is tt (1.8 V, 27 C); the worst column
-covers tt, ss_cold, ss_hot and ff_hot where the row holds at every corner.
-decision_late_input, break_before_make, latch_regeneration and sequencer_wrapper are the
-project's own rows; a limit marked (plan) comes from the block and timing tables of the plan,
-not from the specification.
+The figures below come from `signoff run signoff/iguzero.toml` as CI makes it, on the commit
+that drew the core. The amplifier core (`amp_core`: the mux, both amplifiers, their feedback
+switches and capacitor arrays, and every wire between them) is simulated from its extracted
+layout, capacitance only. The bias generator, the latch, the switch drivers and the sequencer's
+bridges are still simulated from their schematics, with estimated loads on the runs between them
+and the core, so signoff prints these rows as met on the schematic. The typical column is tt
+(1.8 V, 27 C); the worst column covers tt, ss_cold, ss_hot and ff_hot where the row holds at
+every corner. decision_late_input, break_before_make, latch_regeneration and sequencer_wrapper
+are the project's own rows; a limit marked (plan) comes from the plan's block and timing tables.
 
 | Row | Limit | Typical | Worst (corner) |
 |---|---|---|---|
-| offset, \|mean\| + 3 sigma of 30 samples | 3 mV (stretch 1 mV) | 0.42 mV | 0.62 mV (ff_hot) |
+| offset, \|mean\| + 3 sigma of 30 samples | 3 mV (stretch 1 mV) | 0.45 mV | 0.61 mV (ff_hot) |
 | decision, wrong or missing at 4 mV after 200 mV | 0 | 0 | 0 |
 | decision_late_input, vin moving between the resets | 0 | 0 | 0 |
 | function, wrong or missing over wake-up and pattern | 0 | 0 | 0 |
 | wakeup, pd release to the first valid decision | 2 us (stretch 1 us) | 0.868 us | 0.868 us |
-| pd_current, avdd in power-down | 300 nA at ff_hot | | 1.3 nA (ff_hot) |
-| active_current, avdd at 5 MHz | 250 uA at tt | 149 uA | |
-| amp1_stability, reset-loop phase margin | at least 60 deg | 100 deg | 89 deg (ss_cold) |
-| amp2_stability, reset-loop phase margin | at least 60 deg | 88 deg | 85 deg (ff_hot) |
-| bias_startup, en to bias within 1 % and OTAs settled | 500 ns | 335 ns | 388 ns (ss_hot) |
+| pd_current, avdd after decisions, clk4 running or stopped | 300 nA at ff_hot | | 3.2 nA (ff_hot) |
+| active_current, avdd at 5 MHz | 250 uA at tt | 150 uA | |
+| amp1_stability, reset-loop phase margin, bench and stiff vth source | at least 60 deg | 81.6 deg | 80.6 deg (ff_hot) |
+| amp2_stability, reset-loop phase margin, bench and stiff vth source | at least 60 deg | 80.3 deg | 78.3 deg (ff_hot) |
+| bias_startup, en to bias within 1 % and OTAs settled | 500 ns | 360 ns | 419 ns (ss_hot) |
 | bias_ramp_startup, current after a 20 us ramp over reference | 0.98 to 1.02 | 1.000 | 1.000 |
-| break_before_make, track and cmp driver gates with the real switch loads | at least 1 ns (plan) | 2.13 ns | 1.64 ns (ff_hot) |
+| break_before_make, track and cmp driver gates loaded by the core | at least 1 ns (plan) | 2.12 ns | 1.64 ns (ff_hot) |
 | latch_regeneration, clock to q within 0.5 mV of the trip point | 25 ns (plan) | 2.06 ns | 2.95 ns (ss_cold) |
 | sequencer_wrapper, phase-table errors through d_cosim and its bridges | 0 | 0 | 0 |
 | logic_bench and logic_reset, Icarus | 0 | 0 | |
@@ -52,7 +54,39 @@ not from the specification.
 | model_agreement | 0.5 mV | not built | |
 | flow slack and violations of the sequencer | 0 | not built | |
 
+In the same power-down run the switch drivers draw 2.7 uA from dvdd at ff_hot. No row of the
+specification judges that current. While deciding at tt, dvdd carries 3.0 uA.
+
 Rows not met yet, and the parts not built, are listed in `signoff/pending`.
+
+## Layout
+
+![amp_core](doc/amp_core.png)
+
+`amp_core` is 179 x 66 um. The signal runs from left to right: the input mux, caps1, AMP1 with
+its feedback switch below it, caps2, AMP2 with its switch. The switch-gate lines enter from the
+bottom edge, the bias lines from the top, and `out2` leaves at the right edge for the latch.
+Each cell is drawn by a short Magic script in `layout/`, and `signoff/amp_core.toml` holds every
+drawn cell to zero DRC errors (the kit's KLayout deck and Magic's full rules), an LVS match and
+one row on the cell alone. These figures come from the extracted cells, in the run of
+`signoff run signoff/amp_core.toml` on the same commit, at tt, ss_cold, ss_hot, ff_hot and the two
+hot, low-supply crossings with low resistors.
+
+| Cell | Size (um) | Row | Limit | Worst (corner) |
+|---|---|---|---|---|
+| amp_core | 179.4 x 66.2 | amp_core_gain, pins to out2 at the end of compare | at least 50 (plan) | 50.6 (ss_cold) |
+| ota1 | 24.7 x 43.3 | ota1_gain, AMP1 open-loop DC gain | at least 60 dB (plan) | 63.9 dB (ss_hot_rc_low) |
+| ota2 | 19.5 x 26.0 | ota2_margin, AMP2 in unity feedback with Sfb2, caps2 and the latch | at least 60 deg | 64.8 deg (ss_hot_rc_low) |
+| tgate | 5.0 x 4.7 | sfb1_resistance, at 0.9 V | at most 15 kOhm | 12.7 kOhm (ss_cold) |
+| tgate_small | 5.0 x 3.7 | sfb2_resistance, at 0.9 V | at most 31 kOhm | 26.0 kOhm (ss_cold) |
+| mux | 18.1 x 5.7 | mux_resistance, at 0.3, 0.9 and 1.3 V | at most 2.5 kOhm | 2.12 kOhm (ss_cold, 0.9 V) |
+| caps1 | 62.9 x 55.6 | caps1_ratio, Cin1 over Cfb1 | 7.84 to 8.16 | 7.99 |
+| caps2 | 43.1 x 35.8 | caps2_ratio, Cin2 over Cfb2 | 7.84 to 8.16 | 7.96 |
+
+The capacitor arrays are 5 x 5 common-centroid arrays with Cfb in the centre, the eight Cin units
+around it and sixteen dummies in the ring, each unit with the same stubs. The OTA input pairs are
+common centroid with end dummies. Each block's shortest bench was also run at the crossings of
+the specification's ranges; `doc/crossings.md` records the figures.
 
 ## Pins
 
@@ -70,14 +104,18 @@ Rows not met yet, and the parts not built, are listed in `signoff/pending`.
 
 ## Use
 
-The sign-off command `signoff` must be installed. It judges every row of
-`signoff/iguzero.toml`, and only a run whose last line is SIGNOFF PASS is signed off. Rows not
-met yet stand in `signoff/pending` with their figures.
+The sign-off command `signoff` must be installed. It judges every row of the configurations in
+`signoff/`, and only a run whose last line is SIGNOFF PASS is signed off. Rows not met yet stand
+in `signoff/pending` with their figures.
 
 ```
-make sim     # the whole circuit at the typical corner, printing each decision
-make test    # the Python tests, then signoff run on every configuration in signoff/
+make sim        # the whole circuit at the typical corner, printing each decision
+make test       # the Python tests, then signoff run on every configuration in signoff/
+make crossings  # each block's shortest bench at the crossings, outside CI
+make pictures   # doc/amp_core.png from the layout
 ```
 
-`make netlist` types the schematics out of `xschem/cells/` and netlists them into `build/`, and
-`make rtl` builds the sequencer for Icarus. Continuous integration runs `.ci/run`.
+`make netlist` netlists the schematics in `xschem/` into `build/`, `make layout` runs the Magic
+scripts in `layout/` into `build/layout/`, and `make rtl` builds the sequencer for Icarus.
+Magic, netgen, KLayout, xschem, ngspice, Icarus Verilog and Yosys must be on the path.
+Continuous integration runs `.ci/run`.
