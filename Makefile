@@ -24,6 +24,8 @@ pictures: doc/amp_core.png
 build/layout/ota1.gds build/layout/ota2.gds: layout/ota.tcl
 build/layout/caps1.gds build/layout/caps2.gds: layout/caps.tcl
 build/layout/tgate_small.gds: layout/tgate.tcl
+build/layout/mux.gds build/layout/tgate.gds build/layout/tgate_small.gds: layout/shapes.tcl
+build/layout/caps1.gds build/layout/caps2.gds: layout/shapes.tcl
 build/layout/amp_core.gds: $(LEAVES:%=build/layout/%.gds)
 
 build/layout/%.gds: layout/%.tcl

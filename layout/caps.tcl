@@ -1,11 +1,4 @@
-# HELPERS
-# Coordinates are in um and are rounded to the 5 nm grid.
-proc grid {x} { return [expr {round($x * 200)}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [grid $x1] [grid $y1] [grid $x2] [grid $y2]
-    paint $layer
-}
+source layout/shapes.tcl
 
 # A square via of the given layer centred at x y, with both metals 0.6 um wide.
 proc via {cut lower upper x y} {
@@ -14,12 +7,6 @@ proc via {cut lower upper x y} {
     rect $lower [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect $upper [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
     rect $cut [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    label $name c $layer
-    port make
 }
 
 # caps1.tcl and caps2.tcl set cell, unit (the side of a MIM unit in um) and input (the
