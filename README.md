@@ -18,8 +18,9 @@ a fixed schedule.
 
 During reset both amplifiers sit in unity feedback and `cap` tracks `vth`. AMP1's reset (res1) is
 released 25 ns before AMP2's (res2), so AMP2 stores AMP1's injection and residue. In compare `cap`
-steps from `vth` to `vin`, and out2 rises by about 64 times `vin - vth`. The latch decides at the
-end of compare and the sequencer registers its output as `dout`.
+steps from `vth` to `vin`, and out2 rises by `vin - vth` times the gain of the two stages, 64
+ideally and 50 to 59 in the extracted core by the end of compare. The latch then decides and the
+sequencer registers its output as `dout`.
 
 ## Results
 
