@@ -11,12 +11,7 @@ proc via {cut lower upper x y} {
 
 # caps1.tcl and caps2.tcl set cell, unit (the side of a MIM unit in um) and input (the
 # net of the Cin bottom plates) before they source this script.
-file mkdir build/layout
-file delete -force build/layout/$cell.gds
-drc off
-units internal
-snap internal
-load $cell -silent
+open_cell $cell
 
 # GEOMETRY
 # The kit's MIM cell has its capm centred 0.73 um left of the cell origin. Around the
@@ -157,5 +152,4 @@ pin ampin metal4 [expr {$width - 0.6}] [expr {[hb 2] + 1.0}] $width [expr {[hb 2
 pin out metal3 [expr {$width - 0.6}] [expr {[cy 1] - 0.5}] $width [expr {[cy 1] + 0.5}]
 pin avss metal1 0 0 $width $tap
 
-gds write build/layout/$cell.gds
-quit -noprompt
+close_cell $cell

@@ -16,12 +16,7 @@ proc strips {x nf pitch ysignal ycap} {
     }
 }
 
-file mkdir build/layout
-file delete -force build/layout/mux.gds
-drc off
-units internal
-snap internal
-load mux -silent
+open_cell mux
 
 # GEOMETRY
 # Per-finger widths of the schematic's W/nf. The offsets are those of the kit's
@@ -94,5 +89,4 @@ foreach {name x} [list track $xtn track_b $xtp cmp $xcn cmp_b $xcp] {
     pin $name metal2 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] 0.3
 }
 
-gds write build/layout/mux.gds
-quit -noprompt
+close_cell mux

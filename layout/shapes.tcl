@@ -30,3 +30,18 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# A stale GDS is deleted first, because a failed write leaves an empty file behind.
+proc open_cell {name} {
+    file mkdir build/layout
+    file delete -force build/layout/$name.gds
+    drc off
+    units internal
+    snap internal
+    load $name -silent
+}
+
+proc close_cell {name} {
+    gds write build/layout/$name.gds
+    quit -noprompt
+}

@@ -8,12 +8,7 @@ if {![info exists cell]} {
 
 source layout/shapes.tcl
 
-file mkdir build/layout
-file delete -force build/layout/$cell.gds
-drc off
-units internal
-snap internal
-load $cell -silent
+open_cell $cell
 
 # DEVICES
 # nf 1 with guard rings. The gate contact is only at the bottom, away from a. The
@@ -73,5 +68,4 @@ pin on_b metal2 [expr {$xp - 0.15}] 0 [expr {$xp + 0.15}] 0.3
 pin avdd metal1 0 [expr {$height - 0.5}] $width $height
 pin avss metal1 0 0 $width 0.5
 
-gds write build/layout/$cell.gds
-quit -noprompt
+close_cell $cell
