@@ -13,6 +13,7 @@ build/netlist/%.spice: xschem/%.sch
 	@grep -q '^.subckt $* ' $@ || { cat build/netlist/$*.log; rm -f $@; exit 1; }
 
 -include rtl/rtl.mk
+-include flow/flow.mk
 
 LEAVES := mux ota1 ota2 tgate tgate_small caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

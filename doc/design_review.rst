@@ -61,8 +61,8 @@ Findings of the plan review
      - start-up rows pass a failure
      - The reference current comes from an operating point forced by ``.nodeset``, and the
        measure fails when the final current is more than 10 % away from it.
-     - ``startup`` (bias_startup, bias_ramp_startup). The planted fault that disables the
-       start-up is not built yet and is listed as pending.
+     - ``startup`` (bias_startup, bias_ramp_startup), and the planted fault
+       ``startup_never_armed``, which must fail bias_startup
    * - 7
      - A run where valid never rises prints no wrong decisions if only registered decisions are
        counted.
@@ -87,8 +87,12 @@ Findings of the plan review
      - At ff_hot with low capacitors, the noise estimate missed that ``cap`` and AMP1's compare
        noise are each sampled twice.
      - minor
-     - The model uses the corrected composition.
-     - Not built yet: the model and its ``noise`` bench are pending.
+     - The model uses the corrected composition: the kT/C of ``cap`` and AMP1's compare-phase
+       noise each sampled twice, the noise frozen on ``ampin1`` at res1 only in its part still
+       unsettled at res2, Cin2's kT/C over the gain of the first stage, and AMP2's own noise at
+       the latch.
+     - ``noise`` at every corner; the model's tests of the sampled kT/C, of the double-sampling
+       weight and of each term with known figures; the planted fault ``caps1_unit_of_caps2``
 
 Findings of the second review
 -----------------------------
@@ -134,9 +138,11 @@ Findings of the layout and model review
      - The nominal threshold is only 0.04 to 0.4 mV, so a model that returns zero, or one with the
        sign of Sfb2's injection reversed, meets the 0.5 mV agreement row.
      - the agreement row cannot fail
-     - The model is to be compared on mismatch samples as well, each with its own block figures
-       from the same netlist, in a project row that a zero model misses.
-     - Not built yet: the model and its ``model`` bench are pending.
+     - The model is compared on 10 mismatch samples as well, each with its own block runs on the
+       same netlist and sample as the transistor bisection, in the project row model_samples
+       (|mean| + 3 sigma of the error within 0.2 mV), which a zero model misses.
+     - ``model_agreement`` at every corner, ``model_samples`` at tt; the model's tests, in which a
+       zero model and a reversed injection sign both fail a case with known terms
    * - C2
      - Drawing the leaves one by one would drop the wire estimates of ``cap``, ``ampin1``,
        ``out1``, ``ampin2``, ``out2`` and the switch-gate lines, and no extracted run would hold
@@ -167,6 +173,8 @@ Findings of the layout and model review
      - With Sfb1 open, compare-phase ``.noise`` of AMP1 finds ``ampin1`` at a leakage-set level and
        reports a saturated amplifier.
      - noise figure invalid
-     - The compare-phase ``.noise`` is to hold the reset operating point with a very large
-       resistor across Cfb1 and check ``out1`` in the same run.
-     - Not built yet: the ``noise`` bench is pending with the model.
+     - The compare-phase ``.noise`` holds the reset operating point with 100 MOhm across Cfb1
+       (and Cfb2), checks in the same run that ``out1`` and ``out2`` stay within 5 mV of their
+       reset values, and weights the density by the double-sampling transfer. A teraohm hold was
+       not used, because junction leakage at 125 C would move it by volts.
+     - ``noise`` at every corner; the tests of the small-signal run's checks

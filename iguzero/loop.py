@@ -37,13 +37,14 @@ def nodes_and_model(words):
     return positional[:-1], positional[-1]
 
 
-def break_loop(text, cell, net, gate, amplifier, port):
+def break_loop(text, cell, net, gate, amplifier, port, ports=True):
     """Netlist text in which the input gate of the loop is moved from net to gate.
 
     Inside subcircuit cell, a MOS whose gate is on net (a flat, extracted cell), or an
     instance of subcircuit amplifier whose input port (0-based position) is on net (a
-    hierarchical schematic), is connected to gate instead. net and gate are added to the
-    ports of cell, so a bench can drive the break from outside. Every other line is kept.
+    hierarchical schematic), is connected to gate instead. With ports, net and gate are
+    added to the ports of cell, so a bench can drive the break from outside; without, the
+    bench places its probe inside cell. Every other line is kept.
     """
     out, inside, found, moved = [], False, False, 0
     for line in logical_lines(text):
@@ -52,10 +53,10 @@ def break_loop(text, cell, net, gate, amplifier, port):
         if header and header.group(1).lower() == cell.lower():
             if found:
                 raise LoopError(f"subcircuit {cell} is defined twice")
-            if net in words[2:] or gate in words[2:]:
+            if ports and (net in words[2:] or gate in words[2:]):
                 raise LoopError(f"{net} or {gate} is already a port of {cell}")
             found, inside = True, True
-            out.append(f"{line} {net} {gate}")
+            out.append(f"{line} {net} {gate}" if ports else line)
             continue
         if inside and ENDS.match(line):
             inside = False
@@ -80,4 +81,24 @@ def break_loop(text, cell, net, gate, amplifier, port):
         raise LoopError(f"subcircuit {cell} has no .ends")
     if moved == 0:
         raise LoopError(f"no input gate of {amplifier} on {net} in {cell}")
+    return "\n".join(out) + "\n"
+
+
+def add_lines(text, cell, lines):
+    """Netlist text with lines placed at the end of subcircuit cell, before its .ends."""
+    out, inside, found = [], False, False
+    for line in text.splitlines():
+        header = SUBCKT.match(line.strip())
+        if header and header.group(1).lower() == cell.lower():
+            if found:
+                raise LoopError(f"subcircuit {cell} is defined twice")
+            found, inside = True, True
+        elif inside and ENDS.match(line.strip()):
+            out.extend(lines)
+            inside = False
+        out.append(line)
+    if not found:
+        raise LoopError(f"no subcircuit {cell}")
+    if inside:
+        raise LoopError(f"subcircuit {cell} has no .ends")
     return "\n".join(out) + "\n"
