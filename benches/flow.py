@@ -1,4 +1,6 @@
 #!/usr/bin/env python3
+"""The sequencer through the kit's stock OpenROAD flow, and its slack and violations."""
+
 import os
 import shutil
 import subprocess
@@ -8,7 +10,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from iguzero.flow_report import ReportError, corner_slacks, derates, read_text, route_violations, slack_figures  # noqa: E402
+from iguzero.flow_report import (ReportError, corner_slacks, derates, read_text,  # noqa: E402
+                                 route_violations, slack_figures)
+from iguzero.tools import BenchError, tool  # noqa: E402
 
 SCRIPT = ROOT / "flow" / "run.sh"
 DESIGN = Path("sky130hd") / "sequencer" / "base"
@@ -16,17 +20,6 @@ DERATE = 0.05
 # The flow's work is capped by its iteration counts in flow/config.mk. This limit only
 # stops a tool that hangs, at about twenty times the normal run.
 TIMEOUT_S = 1800
-
-
-class BenchError(Exception):
-    pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not installed")
-    return path
 
 
 def run_flow(folder):

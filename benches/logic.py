@@ -4,29 +4,21 @@
 import argparse
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from iguzero.tools import BenchError, tool  # noqa: E402
+
 TESTBENCH = ROOT / "tests" / "logic" / "sequencer_tb.sv"
 MODEL = ROOT / "tests" / "logic" / "sequencer_model.sv"
 SUMMARY = re.compile(r"^SUMMARY checks (\d+) failures (\d+) unknown_outputs (\d+)$")
 MINIMUM_CHECKS = 1000
 TIMEOUT_S = 300
-
-
-class BenchError(Exception):
-    pass
-
-
-def tool(name):
-    path = shutil.which(name)
-    if path is None:
-        raise BenchError(f"{name} is not installed")
-    return path
 
 
 def execute(command, folder, log):

@@ -19,7 +19,8 @@ def main():
 
     # BLOCK RUNS
     rig = Rig(folder)
-    blocks = model_blocks(release_run(rig), small_signal_run(rig, noise_runs=False))
+    release = release_run(rig)
+    blocks = model_blocks(release, small_signal_run(rig, noise_runs=False))
     for name, value in vars(blocks).items():
         print(f"block {name}: {value:.6g}")
 
@@ -28,8 +29,14 @@ def main():
     for name, value in terms.items():
         print(f"term {name}: {value * 1e3:+.5f} mV")
     model_mv = threshold.threshold(blocks) * 1e3
-    print(f"model: gain at the latch {threshold.gain_at_latch(blocks):.2f}, "
-          f"threshold {model_mv:+.5f} mV")
+    gain = threshold.gain_at_latch(blocks)
+    print(f"model: gain at the latch {gain:.2f}, threshold {model_mv:+.5f} mV")
+
+    # the latch trips where the model puts out2 - vamp at the threshold, so with vin = vth
+    # the model expects out2 - vamp below the trip point by the gain times the threshold
+    expected = blocks.latch_offset - gain * model_mv * 1e-3
+    print(f"out2 - vamp at the latch with vin = vth: model {expected * 1e3:+.4f} mV, "
+          f"decision cycles of the release run {release['out2_at_latch'] * 1e3:+.4f} mV")
 
     # TRANSISTORS
     transistor_mv = search_threshold(folder, "search") * 1e3
@@ -39,7 +46,8 @@ def main():
     (folder / "model.json").write_text(json.dumps({
         "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
         "blocks": vars(blocks), "terms_mv": {name: value * 1e3 for name, value in terms.items()},
-        "gain_at_latch": threshold.gain_at_latch(blocks), "model_threshold_mv": model_mv,
+        "gain_at_latch": gain, "model_threshold_mv": model_mv,
+        "out2_at_latch_mv": {"model": expected * 1e3, "release_run": release["out2_at_latch"] * 1e3},
         "transistor_threshold_mv": transistor_mv}, indent=1))
     print(f"threshold_error_mv = {model_mv - transistor_mv:.5f}")
 

@@ -8,7 +8,7 @@ from pathlib import Path
 
 from iguzero.circuit import circuit_text, environment, project_text
 from iguzero.rig import (AMP_CORE, CORE, LATCH_PROBE, NODES, amp_core_rig, core_rig, node,
-                         sequencer_stand_in)
+                         schedule_text, sequencer_schedule, sequencer_stand_in)
 from iguzero.loop import logical_lines
 from iguzero.search import SearchError, NgspiceRun, bisect_threshold
 from model.threshold import Blocks
@@ -77,15 +77,22 @@ class Rig:
         self.cells = self.folder / "rig_cells.spice"
         self.cells.write_text(amp_core_rig(self.netlist.read_text()))
 
-    def deck(self, name, phases, latch_probe=False, extra=""):
+    def deck(self, name, phases=None, latch_probe=False, extra="", schedule=None):
+        """A deck of the rig, its phases from sources or, with schedule, from a state file."""
         harness = project_text("benches/harness.spice", self.folder)
         for plain, quiet in HARNESS_QUIET:
             if harness.count(plain) != 1:
                 raise SearchError(f"harness.spice does not hold '{plain}' exactly once")
             harness = harness.replace(plain, quiet)
         core = core_rig(project_text("spice/core.spice", self.folder), latch_probe)
+        if schedule is None:
+            sequencer = sequencer_stand_in(phases)
+        else:
+            sequencer, outputs = sequencer_schedule(
+                project_text("spice/sequencer.spice", self.folder), f"{name}_schedule.txt")
+            (self.folder / f"{name}_schedule.txt").write_text(schedule_text(schedule, outputs))
         circuit = circuit_text(self.folder, replace={
-            "spice/sequencer.spice": sequencer_stand_in(phases),
+            "spice/sequencer.spice": sequencer,
             "spice/core.spice": core,
             "benches/harness.spice": harness})
         path = self.folder / f"{name}.sp"
@@ -100,17 +107,7 @@ def pwl(*corners):
     return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in corners) + ")"
 
 
-def pulses(high, intervals):
-    """PWL source that is high over each (start, end) interval, with 1 ns edges."""
-    corners = [(0, high if intervals and intervals[0][0] == 0 else 0)]
-    for start, end in intervals:
-        if start > 0:
-            corners += [(start, 0), (start + 1e-9, high)]
-        corners += [(end, high), (end + 1e-9, 0)]
-    return pwl(*corners)
-
-
-def release_phases(high):
+def release_intervals():
     """Releases one at a time with long settling, then decision cycles with vin = vth."""
     cycles = [CYCLES_START + index * CYCLE for index in range(LATCH_STEPS + 2)]
 
@@ -119,12 +116,12 @@ def release_phases(high):
         return [(start + first * SLOT, start + last * SLOT) for start in cycles]
 
     return {
-        "en": pulses(high, [(EN_RISE, RELEASE_END + CYCLE)]),
-        "res1": pulses(high, [(0, RES1_OPEN), *cycle_intervals("res1")]),
-        "res2": pulses(high, [(0, RES2_OPEN), *cycle_intervals("res2")]),
-        "track": pulses(high, [(0, TRACK_END), *cycle_intervals("track")]),
-        "cmp": pulses(high, [(TRACK_END, CYCLES_START), *cycle_intervals("cmp")]),
-        "latch": pulses(high, cycle_intervals("latch")),
+        "en": [(EN_RISE, RELEASE_END + CYCLE)],
+        "res1": [(0, RES1_OPEN), *cycle_intervals("res1")],
+        "res2": [(0, RES2_OPEN), *cycle_intervals("res2")],
+        "track": [(0, TRACK_END), *cycle_intervals("track")],
+        "cmp": [(TRACK_END, CYCLES_START), *cycle_intervals("cmp")],
+        "latch": cycle_intervals("latch"),
     }
 
 
@@ -137,9 +134,9 @@ def release_run(rig, log=print):
     out2 - vamp at the clock edge at which q turns to 1. AMP2 is reset in every cycle, as in
     a decision, so that the latch's kickback cannot build up on ampin2.
     """
-    phases = release_phases("{dvdd}")
     saves = " ".join(node(name) for name in ("out1", "out2", "vamp", "q"))
-    deck = rig.deck("release", phases, latch_probe=True, extra=f".save {saves}\n")
+    deck = rig.deck("release", latch_probe=True, extra=f".save {saves}\n",
+                    schedule=release_intervals())
     figures = {}
     with NgspiceRun(deck, rig.folder, rig.folder / "release.log", end=RELEASE_END + CYCLE,
                     step=TIME_STEP) as ngspice:
@@ -482,8 +479,10 @@ def model_blocks(release, small_signal):
         tau1=1 / (2 * math.pi * small_signal["bandwidth1_hz"]),
         tau2=1 / (2 * math.pi * small_signal["bandwidth2_hz"]),
         tau1_reset=1 / (2 * math.pi * small_signal["amp1_reset_crossover_hz"]),
+        tau2_reset=1 / (2 * math.pi * small_signal["amp2_reset_crossover_hz"]),
         open_loop1=10 ** (small_signal["amp1_reset_dc_db"] / 20),
         open_loop2=10 ** (small_signal["amp2_reset_dc_db"] / 20),
         release1=release["release1"], release2=release["release2"],
+        unsettled1=release["release1"] - release["release1_at_gap"],
         compare_step=release["compare_step_at_latch"],
         out2_reset=release["out2_reset"], latch_offset=release["latch_offset"])

@@ -5,6 +5,8 @@ sample draws the same values in a block run as in the threshold search. Only sou
 probes and noiseless hold resistors are added, and the sequencer is replaced by sources.
 """
 
+import re
+
 from iguzero.loop import LoopError, add_lines, break_loop
 from iguzero.search import SearchError
 
@@ -66,6 +68,58 @@ def sequencer_stand_in(phases):
             raise SearchError(f"cannot read the {phase} phase '{value}'")
         lines.append(f"v{phase} {phase} dvss {source}")
     lines += ["rdout dout dvss 1meg", "rvalid valid dvss 1meg", ".ends sequencer"]
+    return "\n".join(lines) + "\n"
+
+
+RTL_LINE = re.compile(r"^acore\s+\[[^\]]*\]\s+\[([^\]]*)\]\s+sequencer_rtl\s*$", re.IGNORECASE)
+
+
+def sequencer_schedule(text, schedule):
+    """The sequencer's subcircuit with its RTL replaced by a schedule file of phase states.
+
+    The bridges from the digital states to the phase nets are kept as they are. ngspice takes
+    its time steps around the switch edges from them, and the charge that the switches inject
+    in a run follows those steps: with plain PWL sources in their place the threshold gate
+    kicked out1 by -16.9 mV instead of -10.6 mV.
+    Returns the text and the digital outputs in their order, which the schedule must follow.
+    """
+    lines, outputs = [], None
+    for line in text.splitlines():
+        if line.startswith("*"):
+            continue
+        word = line.split()[0].lower() if line.split() else ""
+        match = RTL_LINE.match(line.strip())
+        if match:
+            outputs = match.group(1).split()
+            lines.append(f"acore [{' '.join(outputs)}] schedule")
+        elif word == "ain" or (word == ".model" and line.split()[1].lower() in ("sequencer_in", "sequencer_rtl")):
+            continue
+        else:
+            lines.append(line)
+    if outputs is None:
+        raise SearchError("the sequencer has no RTL instance to replace")
+    lines.insert(len(lines) - 1, f'.model schedule d_source(input_file="{schedule}")')
+    if not lines[-1].lower().startswith(".ends"):
+        raise SearchError("the sequencer does not end with .ends")
+    return "\n".join(lines) + "\n", outputs
+
+
+def schedule_text(intervals, outputs):
+    """d_source lines: each output is 1 over its (start, end) intervals and 0 elsewhere."""
+    unknown = set(intervals) - {output[:-2] for output in outputs}
+    if unknown:
+        raise SearchError(f"the schedule names phases the sequencer lacks: {', '.join(sorted(unknown))}")
+    # whole picoseconds, because d_source refuses two lines at the same time
+    spans = {name: [(round(start * 1e12), round(end * 1e12)) for start, end in pairs]
+             for name, pairs in intervals.items()}
+    times = sorted({0, *(edge for pairs in spans.values() for pair in pairs for edge in pair)})
+    lines = []
+    for time in times:
+        states = []
+        for output in outputs:
+            pairs = spans.get(output[:-2], [])
+            states.append("1s" if any(start <= time < end for start, end in pairs) else "0s")
+        lines.append(f"{time * 1e-12:.12e} {' '.join(states)}")
     return "\n".join(lines) + "\n"
 
 

@@ -17,9 +17,11 @@ class Blocks:
     tau1: float           # s, AMP1 in its compare loop, 1 / (2 pi crossover)
     tau2: float           # s, AMP2 in its compare loop
     tau1_reset: float     # s, AMP1 in its reset loop
+    tau2_reset: float     # s, AMP2 in its reset loop
     open_loop1: float     # AMP1 DC gain
     open_loop2: float     # AMP2 DC gain
     release1: float       # V, out1 step when res1 opens, settled
+    unsettled1: float     # V, what out1 still has to move 25 ns after res1 opens
     release2: float       # V, out2 step when res2 opens, settled
     compare_step: float   # V, out2 step from the mux's track-to-compare change, at the latch
     out2_reset: float     # V, out2 - vamp in reset: AMP2's offset and finite-gain residue
@@ -47,10 +49,13 @@ def terms(blocks, previous_out1=0.0):
     if not gain > 0:
         raise ValueError(f"no gain at the latch ({gain})")
 
-    # AMP1: what res1 leaves on out1 still has to settle when res2 opens, and AMP2 passes it on
-    reset_residue = previous_out1 * math.exp(-RESET1_TIME / blocks.tau1_reset)
-    amp1_step = blocks.release1 + reset_residue
-    amp1_unsettled = amp1_step * math.exp(-RELEASE_GAP / blocks.tau1)
+    # AMP1: what res1 leaves on out1 still has to settle when res2 opens, and AMP2, which
+    # follows out1 in reset a time constant behind, passes it on
+    # an error e left on ampin1 when res1 opens moves out1 by -e (1 + Cin1/Cfb1)
+    reset_error = previous_out1 * math.exp(-RESET1_TIME / blocks.tau1_reset)
+    reset_step = -reset_error * (1 + blocks.gain1)
+    amp1_unsettled = blocks.unsettled1 + reset_step * math.exp(-RELEASE_GAP / blocks.tau1)
+    amp1_unsettled *= 1 + blocks.tau2_reset / blocks.tau1
     amp1_at_out2 = -blocks.gain2 * amp1_unsettled * cascade(RES2_TO_LATCH, blocks.tau1, blocks.tau2)
 
     # AMP2: its reset level and its own release reach the latch undivided

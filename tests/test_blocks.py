@@ -156,17 +156,12 @@ def test_latch_probe_sits_between_out2_and_the_latch():
 
 
 # PHASES OF THE RELEASE RUN
-def level_at(source, time):
-    values = [float(word) for word in source[4:-1].split()]
-    corners = list(zip(values[0::2], values[1::2]))
-    for (start, low), (end, high) in zip(corners, corners[1:]):
-        if start <= time <= end:
-            return low + (high - low) * (time - start) / (end - start) if end > start else high
-    return corners[-1][1]
+def level_at(intervals, time):
+    return int(any(start <= time < end for start, end in intervals))
 
 
 def test_release_phases_follow_the_sequencer_in_each_cycle():
-    phases = blocks.release_phases(1)
+    phases = blocks.release_intervals()
     assert level_at(phases["res1"], blocks.RES1_OPEN - 5e-9) == 1
     assert level_at(phases["res1"], blocks.RES1_OPEN + 5e-9) == 0
     assert level_at(phases["res2"], blocks.RES1_OPEN + 5e-9) == 1
@@ -177,3 +172,32 @@ def test_release_phases_follow_the_sequencer_in_each_cycle():
     for slot, levels in expected.items():
         instant = start + (slot + 0.5) * blocks.SLOT
         assert tuple(level_at(phases[name], instant) for name in ("res1", "res2", "track", "cmp", "latch")) == levels
+
+
+# SCHEDULE OF THE SEQUENCER'S BRIDGES
+SEQUENCER = (Path(__file__).resolve().parent.parent / "spice" / "sequencer.spice").read_text()
+
+
+def test_schedule_replaces_the_rtl_and_keeps_the_bridges():
+    text, outputs = rig.sequencer_schedule(SEQUENCER, "release_schedule.txt")
+    assert outputs == ["en_d", "res1_d", "res2_d", "track_d", "cmp_d", "latch_d", "dout_d", "valid_d"]
+    assert "d_cosim" not in text and "adc_bridge" not in text
+    assert '.model schedule d_source(input_file="release_schedule.txt")' in text
+    assert "dac_bridge" in text and "bres1 res1 dvss v = v(res1_n) * v(dvdd, dvss)" in text
+    assert text.rstrip().endswith(".ends sequencer")
+
+
+def test_schedule_without_rtl_fails():
+    with pytest.raises(SearchError, match="no RTL"):
+        rig.sequencer_schedule(".subckt sequencer a\n.ends sequencer\n", "schedule.txt")
+
+
+def test_schedule_states_at_each_edge():
+    outputs = ["en_d", "res1_d", "latch_d"]
+    text = rig.schedule_text({"en": [(20e-9, 1e-6)], "res1": [(0, 75e-9), (200e-9, 275e-9)]}, outputs)
+    assert [line.split()[1:] for line in text.splitlines()] == [
+        ["0s", "1s", "0s"], ["1s", "1s", "0s"], ["1s", "0s", "0s"], ["1s", "1s", "0s"], ["1s", "0s", "0s"], ["0s", "0s", "0s"]]
+    assert [float(line.split()[0]) for line in text.splitlines()] == [0, 20e-9, 75e-9, 200e-9, 275e-9, 1e-6]
+    assert text.startswith("0.000000000000e+00 ")
+    with pytest.raises(SearchError, match="lacks"):
+        rig.schedule_text({"clock": [(0, 1e-9)]}, outputs)

@@ -11,8 +11,8 @@ FAST = 1e-15                     # a stage that settles at once
 
 
 def blocks(**changes):
-    plain = Blocks(gain1=8.0, gain2=8.0, tau1=FAST, tau2=FAST, tau1_reset=FAST,
-                   open_loop1=3000.0, open_loop2=1600.0, release1=0.0, release2=0.0,
+    plain = Blocks(gain1=8.0, gain2=8.0, tau1=FAST, tau2=FAST, tau1_reset=FAST, tau2_reset=FAST,
+                   open_loop1=3000.0, open_loop2=1600.0, release1=0.0, unsettled1=0.0, release2=0.0,
                    compare_step=0.0, out2_reset=0.0, latch_offset=0.0)
     return replace(plain, **changes)
 
@@ -29,11 +29,18 @@ def test_amp2_level_and_latch_offset_over_the_gain():
 
 
 def test_unsettled_amp1_step_passes_through_amp2():
-    # half of the -8 mV step is still to come at res2; 7/8 of it reaches out2 by the latch,
+    # 4 mV of the step is still to come at res2; 7/8 of it reaches out2 by the latch,
     # amplified by -8, and the gain at the latch is 64 (1 - 1/4)
-    case = blocks(tau1=TAU_HALF, release1=-8e-3)
+    case = blocks(tau1=TAU_HALF, release1=-8e-3, unsettled1=-4e-3)
     assert threshold.gain_at_latch(case) == pytest.approx(48.0, rel=1e-6)
     assert threshold.threshold(case) == pytest.approx(-(8 * 4e-3 * 7 / 8) / 48, rel=1e-6)
+
+
+def test_amp2_lagging_in_reset_stores_less_of_the_step():
+    # AMP2 follows out1 a quarter of tau1 behind, so a quarter more is left to pass on
+    lagging = blocks(tau1=TAU_HALF, tau2_reset=TAU_HALF / 4, unsettled1=-4e-3)
+    assert threshold.threshold(lagging) == pytest.approx(
+        1.25 * threshold.threshold(blocks(tau1=TAU_HALF, unsettled1=-4e-3)), rel=1e-6)
 
 
 def test_a_settled_amp1_step_is_stored():
@@ -41,10 +48,11 @@ def test_a_settled_amp1_step_is_stored():
 
 
 def test_reset_residue_of_the_previous_decision():
-    case = blocks(tau1=TAU_HALF, tau1_reset=75e-9 / math.log(4), release1=0.0)
-    # a quarter of 16 mV is left at res1, and it counts like AMP1's own release step
+    case = blocks(tau1=TAU_HALF, tau1_reset=75e-9 / math.log(4))
+    # a quarter of 16 mV is left on ampin1 at res1, which moves out1 by -4 mV x 9, half of
+    # it still to come at res2
     assert threshold.threshold(case, previous_out1=16e-3) == pytest.approx(
-        threshold.threshold(blocks(tau1=TAU_HALF, release1=4e-3)), rel=1e-9)
+        threshold.threshold(blocks(tau1=TAU_HALF, unsettled1=-18e-3)), rel=1e-9)
 
 
 def test_cascade_limits():
@@ -55,8 +63,8 @@ def test_cascade_limits():
 
 
 # A ZERO MODEL AND A REVERSED INJECTION SIGN FAIL
-KNOWN = blocks(tau1=TAU_HALF, release1=-8e-3, release2=-12e-3, out2_reset=0.6e-3,
-               latch_offset=4.8e-3)
+KNOWN = blocks(tau1=TAU_HALF, release1=-8e-3, unsettled1=-4e-3, release2=-12e-3,
+               out2_reset=0.6e-3, latch_offset=4.8e-3)
 KNOWN_THRESHOLD = (12e-3 - 0.6e-3 + 4.8e-3 - 8 * 4e-3 * 7 / 8) / 48
 
 
@@ -74,7 +82,8 @@ def test_a_zero_model_fails_the_known_case():
 
 def test_a_reversed_injection_sign_fails_the_known_case():
     def reversed_sign(case):
-        return threshold.threshold(replace(case, release1=-case.release1, release2=-case.release2))
+        return threshold.threshold(replace(case, release1=-case.release1,
+                                           unsettled1=-case.unsettled1, release2=-case.release2))
 
     def reversed_sfb2(case):
         return threshold.threshold(replace(case, release2=-case.release2))

@@ -1,0 +1,120 @@
+# Threshold and noise model
+
+The model in `model/` predicts the decision threshold of iguzero (the input difference
+vin - vth at which dout turns to 1) and its input-referred noise from a handful of block
+figures. Every figure comes from a block run at the corner, and with mismatch from the same
+sample, of the very netlist that the whole circuit uses: the extracted `amp_core` with the bias,
+latch and drivers from their schematics. No figure is typed in from an earlier run.
+
+## Threshold
+
+At the latch clock edge, 50 ns after compare begins, the latch decides 1 when out2 - vamp
+exceeds its own trip point V_L. Each part of out2 - vamp is a block figure or follows from one:
+
+    out2 - vamp = V_2r + dV_2 (1 - exp(-75 ns / tau2)) + dV_c
+                  - G_2 u_1 (1 + tau2r / tau1) h(75 ns) + G (vin - vth)
+
+    G = G_1 G_2 h(50 ns)
+    h(t) = 1 - (tau1 exp(-t / tau1) - tau2 exp(-t / tau2)) / (tau1 - tau2)
+
+    threshold = (V_L - V_2r - dV_2 (1 - exp(-75 ns / tau2)) - dV_c
+                 + G_2 u_1 (1 + tau2r / tau1) h(75 ns)) / G
+
+| Symbol | Block figure | Run |
+|---|---|---|
+| G_1, G_2 | closed-loop gain of each stage in compare (cap to out1, out1 to out2), at 1 MHz | small-signal |
+| tau1, tau2 | 1 / (2 pi f_3dB) of each stage's closed-loop response in compare | small-signal |
+| tau2r | 1 / (2 pi f_c) of AMP2's reset loop, which follows out1 until res2 opens | small-signal |
+| u_1 | what out1 still has to move 25 ns after res1 opens (Sfb1's charge and AMP1's reset residue) | release |
+| dV_2 | out2 step when res2 opens (Sfb2's charge), settled | release |
+| dV_c | out2 step from the mux's change from track to compare, at the latch instant | release |
+| V_2r | out2 - vamp in reset: AMP2's offset with its finite-gain residue | release |
+| V_L | out2 - vamp at which the latch turns to 1 in a decision cycle | release |
+
+The finite gain of the amplifiers enters through G_1, G_2 and V_2r. AMP1's own offset and
+finite-gain residue sit on out1 before res1 opens and AMP2 stores them, so only u_1, the part of
+AMP1's release still unsettled when res2 opens, reaches the latch. AMP2 follows out1 in reset a
+time constant behind, so it stores u_1 tau2r / tau1 less than out1 has reached. An error e that
+AMP1 carries into reset from the previous decision decays with AMP1's reset-loop time constant for
+75 ns, and what is left on ampin1 at res1 moves out1 by -e (1 + G_1), of which exp(-25 ns / tau1)
+adds to u_1. In the threshold search that part is well under a microvolt.
+
+## Noise
+
+ngspice has no periodic noise analysis, so the noise figure is an estimate. It combines `.noise`
+of the amplifiers in their reset and compare configurations with the sampled kT/C. A noise that
+is sampled twice, once as AMP2 stores out1 at res2 and once at the latch 75 ns later, is weighted
+by the transfer of that difference, |1 - exp(-j w 75 ns)|^2, and not by doubling a wide-band
+integral. The terms add in root-sum-square.
+
+| Term | Estimate |
+|---|---|
+| cap | sqrt(2 kT / Cin1): cap tracks vth until res2 and vin at the latch |
+| amp1_compare | sqrt(integral of \|H_21\|^2 S_out1 \|1 - exp(-j w 75 ns)\|^2 df) / (G_1 G_2) |
+| amp2_compare | sqrt(integral of (S_out2 - \|H_21\|^2 S_out1) df) / G, sampled once at the latch |
+| ampin1_reset | reset-phase noise on ampin1 x (Cin1 + Cfb1) / Cfb1 x exp(-25 ns / tau1) / G_1 |
+| cin2_reset | sqrt(kT / Cin2) x (Cin2 + Cfb2) / Cfb2 / G |
+
+S_out1 and S_out2 are the compare-phase output densities with cap held at ac ground, so that the
+noise of the mux and of the sources, which is the kT/C of cap, is not counted twice. H_21 is
+out2/out1 from the same run. Cin1, Cfb1, Cin2 and Cfb2 come from the capacitors of the netlist
+(the MIM units and the extracted coupling between the same nets), simulated at the corner. The
+StrongARM's own noise is not estimated, because it needs a transient noise run.
+
+## Block runs
+
+The rig is the whole circuit with the same devices in the same order, so a mismatch sample draws
+the same values as in the threshold search. The sequencer is replaced by sources, both reset
+loops are broken at the amplifier's input gate by a 0 V source that carries the loop-gain probes,
+100 MOhm holds the reset operating point across Cfb1 and Cfb2, and a probe source sits in series
+with the latch's + input. The bench's source resistors are made noiseless in the noise runs.
+
+- Release run (transient): res1 opens after the bias has settled, res2 200 ns later, track then
+  changes to compare, and 13 decision cycles follow as the sequencer runs them with vin = vth,
+  while the latch probe is bisected. The phases come through the sequencer's own bridges, from a
+  file of states in place of its RTL.
+- Small-signal run: the reset and compare operating points (out1 and out2 must stay within 5 mV of
+  their reset values in compare), the four loop gains (reset and compare, AMP1 and AMP2), the
+  closed-loop responses, and `.noise` of ampin1 in reset and of out1 and out2 in compare. The
+  same run checks that the poly resistors of the latch's reference filter and of the bias make
+  noise.
+- Capacitor run: the capacitors between cap and ampin1, ampin1 and out1, out1 and ampin2, ampin2
+  and out2, read from the netlist.
+
+The `model` bench prints the threshold error, model minus transistors, where the transistor
+threshold is the offset search of the whole circuit (one ngspice process, bisection over 11
+decision cycles). The `noise` bench prints `noise_uv` with every term.
+
+## Agreement with the transistors
+
+The figures below come from `signoff sim` runs of the `model` and `noise` benches on the extracted
+core, with the same netlists as CI.
+
+| Corner | Model (mV) | Transistors (mV) | Error (mV) | Gain at the latch |
+|---|---|---|---|---|
+| tt | +0.087 | +0.054 | +0.033 | 59.0 |
+| ss_cold | +0.016 | +0.015 | +0.002 | 55.5 |
+| ss_hot | +0.004 | -0.073 | +0.077 | 56.0 |
+| ff_hot | +0.120 | +0.220 | -0.100 | 60.3 |
+
+On 10 mismatch samples at tt the transistor thresholds spread from -0.15 to +0.37 mV, and the
+model follows each to within -0.07 and +0.02 mV. The project row model_samples holds |mean| +
+3 sigma of that error within 0.2 mV. A model that returns zero scores about 0.56 mV on the same
+samples.
+
+| Corner | cap | amp1_compare | amp2_compare | ampin1_reset | cin2_reset | Total (uV rms) |
+|---|---|---|---|---|---|---|
+| tt | 88.7 | 111.5 | 25.3 | 31.9 | 18.6 | 149.4 |
+| ss_cold | 73.4 | 93.9 | 23.0 | 49.7 | 16.3 | 132.2 |
+| ss_hot | 95.9 | 126.3 | 30.6 | 56.9 | 21.1 | 172.5 |
+| ff_hot | 109.2 | 136.7 | 29.9 | 21.0 | 22.6 | 180.2 |
+
+## Known differences
+
+- The model puts out2 - vamp at the latch 0.2 to 0.3 mV below the level that the release run's
+  decision cycles read for vin = vth, in every sample. Over the gain of about 59 this is about
+  0.005 mV at the input, and it is the largest part of the remaining error.
+- The StrongARM's own noise is not in the estimate.
+- A deck of a signoff run that is rerun by hand must see the run's `.spiceinit`
+  (`SPICE_USERINIT_DIR` set to the run's spice folder). Without it ngspice leaves its HSPICE
+  compatibility mode, and a mismatch sample draws other values.
