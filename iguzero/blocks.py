@@ -69,7 +69,6 @@ class Rig:
         self.folder = Path(folder)
         self.vdd = float(environment("SIGNOFF_VDD"))
         self.dvdd = float(os.environ.get("SIGNOFF_DVDD", self.vdd))
-        self.temperature = float(environment("SIGNOFF_TEMP"))
         self.header = environment("SIGNOFF_HEADER")
         self.netlist = Path(environment("SIGNOFF_NETLIST"))
         if not self.netlist.is_file():
@@ -103,10 +102,6 @@ class Rig:
 
 
 # RELEASE AND LATCH RUN
-def pwl(*corners):
-    return "pwl(" + " ".join(f"{time:.6g} {level}" for time, level in corners) + ")"
-
-
 def release_intervals():
     """Releases one at a time with long settling, then decision cycles with vin = vth."""
     cycles = [CYCLES_START + index * CYCLE for index in range(LATCH_STEPS + 2)]

@@ -48,25 +48,18 @@ def node(name):
 
 
 def sequencer_stand_in(phases):
-    """Sequencer subcircuit whose phase outputs are sources.
+    """Sequencer subcircuit whose phase outputs are DC sources.
 
-    phases maps each phase to a level (0 or 1), a parameter name whose value is the level,
-    or a source specification such as "pwl(...)" or "pulse(...)" in volts.
+    phases maps each phase to a level (0 or 1) or to a parameter name whose value is the level.
     """
     if sorted(phases) != sorted(PHASES):
         raise SearchError(f"the stand-in needs exactly the phases {', '.join(PHASES)}")
     lines = [".subckt sequencer dvdd dvss clk4 pd q en res1 res2 track cmp latch dout valid"]
     for phase in PHASES:
         value = phases[phase]
-        if isinstance(value, (int, float)):
-            source = f"dc {{{value}*dvdd}}"
-        elif value.isidentifier():
-            source = f"dc {{{value}*dvdd}}"
-        elif value.lower().startswith(("pwl(", "pulse(")):
-            source = value
-        else:
+        if not (isinstance(value, (int, float)) or value.isidentifier()):
             raise SearchError(f"cannot read the {phase} phase '{value}'")
-        lines.append(f"v{phase} {phase} dvss {source}")
+        lines.append(f"v{phase} {phase} dvss dc {{{value}*dvdd}}")
     lines += ["rdout dout dvss 1meg", "rvalid valid dvss 1meg", ".ends sequencer"]
     return "\n".join(lines) + "\n"
 

@@ -112,11 +112,11 @@ XM1 ampin cap out avss sky130_fd_pr__nfet_01v8 W=1 L=0.15
 # RIG
 def test_stand_in_drives_every_phase():
     text = rig.sequencer_stand_in({"en": 1, "res1": "reset", "res2": "reset", "track": "reset",
-                                   "cmp": "compare", "latch": blocks.pwl((0, 0), (1e-9, "{dvdd}"))})
+                                   "cmp": "compare", "latch": 0})
     assert text.startswith(".subckt sequencer dvdd dvss clk4 pd q en res1 res2 track cmp latch dout valid")
     assert "ven en dvss dc {1*dvdd}" in text
     assert "vres1 res1 dvss dc {reset*dvdd}" in text
-    assert "vlatch latch dvss pwl(0 0 1e-09 {dvdd})" in text
+    assert "vlatch latch dvss dc {0*dvdd}" in text
 
 
 @pytest.mark.parametrize("phases", [

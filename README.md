@@ -24,15 +24,17 @@ sequencer registers its output as `dout`.
 
 ## Results
 
-The figures below come from `signoff run signoff/iguzero.toml` as CI makes it, on the commit
-that drew the core. The amplifier core (`amp_core`: the mux, both amplifiers, their feedback
-switches and capacitor arrays, and every wire between them) is simulated from its extracted
-layout, capacitance only. The bias generator, the latch, the switch drivers and the sequencer's
-bridges are still simulated from their schematics, with estimated loads on the runs between them
-and the core, so signoff prints these rows as met on the schematic. The typical column is tt
-(1.8 V, 27 C); the worst column covers tt, ss_cold, ss_hot and ff_hot where the row holds at
-every corner. decision_late_input, break_before_make, latch_regeneration and sequencer_wrapper
-are the project's own rows; a limit marked (plan) comes from the plan's block and timing tables.
+The figures below come from `signoff run signoff/iguzero.toml` as CI makes it. The amplifier
+core (`amp_core`: the mux, both amplifiers, their feedback switches and capacitor arrays, and
+every wire between them) is simulated from its extracted layout, capacitance only. The bias
+generator, the latch, the switch drivers and the sequencer's bridges are still simulated from
+their schematics, with estimated loads on the runs between them and the core, so signoff prints
+these rows as met on the schematic. The noise and model rows come from the Python model in
+`model/`, whose parameters are block runs on the same netlists (`doc/model.md`). The typical
+column is tt (1.8 V, 27 C); the worst column covers tt, ss_cold, ss_hot and ff_hot where the row
+holds at every corner. decision_late_input, break_before_make, latch_regeneration,
+sequencer_wrapper and model_samples are the project's own rows; a limit marked (plan) comes from
+the plan's block and timing tables.
 
 | Row | Limit | Typical | Worst (corner) |
 |---|---|---|---|
@@ -48,17 +50,21 @@ are the project's own rows; a limit marked (plan) comes from the plan's block an
 | bias_startup, en to bias within 1 % and OTAs settled | 500 ns | 360 ns | 419 ns (ss_hot) |
 | bias_ramp_startup, current after a 20 us ramp over reference | 0.98 to 1.02 | 1.000 | 1.000 |
 | break_before_make, track and cmp driver gates loaded by the core | at least 1 ns (plan) | 2.12 ns | 1.64 ns (ff_hot) |
-| latch_regeneration, clock to q within 0.5 mV of the trip point | 25 ns (plan) | 2.06 ns | 2.95 ns (ss_cold) |
+| latch_regeneration, clock to q within 0.5 mV of the trip point | 25 ns (plan) | 2.01 ns | 3.57 ns (ss_cold) |
 | sequencer_wrapper, phase-table errors through d_cosim and its bridges | 0 | 0 | 0 |
 | logic_bench and logic_reset, Icarus | 0 | 0 | |
-| noise, model estimate | 250 uV | not built | |
-| model_agreement | 0.5 mV | not built | |
-| flow slack and violations of the sequencer | 0 | not built | |
+| noise, model estimate from .noise and the sampled kT/C | 250 uV | 149 uV | 180 uV (ff_hot) |
+| model_agreement, model threshold minus transistors | within 0.5 mV | +0.002 mV | -0.100 mV (ff_hot) |
+| model_samples, the same on 10 samples at tt, \|mean\| + 3 sigma | within 0.2 mV | 0.028 mV | |
+| flow_setup_slow and flow_setup_fast, sequencer after routing, 5 % derate | at least 0 | | 1.68 ns (slow), 3.90 ns (fast) |
+| flow_hold_slow and flow_hold_fast | at least 0 | | 0.63 ns (slow), 0.17 ns (fast) |
+| flow_violations, routing DRC of the sequencer | 0 | 0 | |
 
 In the same power-down run the switch drivers draw 2.7 uA from dvdd at ff_hot. No row of the
 specification judges that current. While deciding at tt, dvdd carries 3.0 uA.
 
-Rows not met yet, and the parts not built, are listed in `signoff/pending`.
+`signoff/pending` lists rows not met yet and parts not built; it is empty. The datasheet is
+`doc/datasheet.md`, and the long records made outside CI are in `doc/records.md`.
 
 ## Layout
 
@@ -112,11 +118,16 @@ in `signoff/pending` with their figures.
 ```
 make sim        # the whole circuit at the typical corner, printing each decision
 make test       # the Python tests, then signoff run on every configuration in signoff/
+make flow       # the sequencer through the stock OpenROAD flow, with its slack and violations
 make crossings  # each block's shortest bench at the crossings, outside CI
+make records    # 300-sample offset histogram and the model's S-curves, outside CI
+make plots      # the datasheet's plots from the records and from bench runs
 make pictures   # doc/amp_core.png from the layout
 ```
 
 `make netlist` netlists the schematics in `xschem/` into `build/`, `make layout` runs the Magic
 scripts in `layout/` into `build/layout/`, and `make rtl` builds the sequencer for Icarus.
-Magic, netgen, KLayout, xschem, ngspice, Icarus Verilog and Yosys must be on the path.
+Magic, netgen, KLayout, xschem, ngspice, Icarus Verilog, Yosys and OpenROAD must be on the path,
+and `FLOW_HOME` must point at the OpenROAD flow scripts, whose stock sky130hd platform takes the
+sequencer through synthesis, placement and routing (`flow/config.mk`, `flow/constraint.sdc`).
 Continuous integration runs `.ci/run`.

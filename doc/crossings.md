@@ -33,7 +33,7 @@ all three levels of the mux).
 | amp1_stability, deg (at least 60) | 84.8 | 83.8 | 79.6 | 79.2 | 84.4 | | |
 | amp2_stability, deg (at least 60) | 81.5 | 72.4 | 75.8 | 77.8 | 82.7 | | |
 | break_before_make, ns (at least 1) | 3.12 | 3.12 | 3.41 | 2.31 | 1.64 | 3.13 | 2.45 |
-| latch_regeneration, ns (at most 25) | 2.95 | 3.00 | 2.44 | 2.17 | 1.64 | 3.46 | 2.76 |
+| latch_regeneration, ns (at most 25) | 3.57 | 3.75 | 2.87 | 2.13 | 1.61 | 3.37 | 2.71 |
 | sequencer_wrapper, errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | decision, wrong (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | amp_core_gain (at least 50) | 50.6 | 57.8 | 57.2 | 57.6 | 52.5 | | |
@@ -58,3 +58,8 @@ out1, keeps 72.4 degrees at the same crossing.
   and 59.3 dB at ff_hot_low_vdd, under the 60 dB of `ota1_gain`. AMP1 was mended (see the note
   on AMP1's gain at the crossings in `doc/failures`), and `signoff/amp_core.toml` now holds every
   drawn cell at both crossings as CI corners.
+
+The latch's output-inverter PMOS were later widened from 0.42 to 0.55 um (see the note on the
+latch's power-down current in `doc/failures`). The latch and decision rows above come from
+`signoff sim crossings/crossings.toml latch_check` and `... decide` on that netlist; the other
+rows were not rerun, because the change does not reach them.

@@ -64,15 +64,21 @@ StrongARM's own noise is not estimated, because it needs a transient noise run.
 ## Block runs
 
 The rig is the whole circuit with the same devices in the same order, so a mismatch sample draws
-the same values as in the threshold search. The sequencer is replaced by sources, both reset
-loops are broken at the amplifier's input gate by a 0 V source that carries the loop-gain probes,
-100 MOhm holds the reset operating point across Cfb1 and Cfb2, and a probe source sits in series
-with the latch's + input. The bench's source resistors are made noiseless in the noise runs.
+the same values as in the threshold search. Only these are changed:
+
+- the sequencer's RTL is replaced, by DC sources in the small-signal run and by a file of phase
+  states, played through the sequencer's own bridges, in the release run
+- both reset loops are broken at the amplifier's input gate by a 0 V source that carries the
+  loop-gain probes
+- 100 MOhm across Cfb1 and Cfb2 holds the reset operating point in compare
+- a probe source sits in series with the latch's + input
+- the bench's source resistors are noiseless in the noise runs
+
+Three runs make the block figures:
 
 - Release run (transient): res1 opens after the bias has settled, res2 200 ns later, track then
   changes to compare, and 13 decision cycles follow as the sequencer runs them with vin = vth,
-  while the latch probe is bisected. The phases come through the sequencer's own bridges, from a
-  file of states in place of its RTL.
+  while the latch probe is bisected.
 - Small-signal run: the reset and compare operating points (out1 and out2 must stay within 5 mV of
   their reset values in compare), the four loop gains (reset and compare, AMP1 and AMP2), the
   closed-loop responses, and `.noise` of ampin1 in reset and of out1 and out2 in compare. The
