@@ -115,7 +115,7 @@ same benches at those corners; the sign-off rows hold the active current at tt a
 current at ff_hot.
 
 The model of the decision threshold (`doc/model.md`) follows the transistor threshold to within
-0.1 mV at every corner and to within 0.015 mV on each of 10 mismatch samples at tt.
+0.025 mV at every corner and to within 0.015 mV on each of 10 mismatch samples at tt.
 
 ## Typical characteristics
 
