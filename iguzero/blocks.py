@@ -26,7 +26,7 @@ CYCLE = 200e-9
 SLOT = 25e-9
 PROBE_SET = 10e-9        # into the cycle, while AMP2 is in reset
 LATCH_READ = 20e-9       # q after the clock edge
-LATCH_BRACKET = 30e-3    # V, probe in series with the latch's + input
+LATCH_BRACKET = 30e-3    # V, latch's + input about vamp, either side
 LATCH_STEPS = 11
 RELEASE_END = CYCLES_START + (LATCH_STEPS + 2) * CYCLE
 BEFORE = 1e-9            # reading ahead of an edge
@@ -165,7 +165,10 @@ def release_run(rig, log=print):
                 f"out2 - vamp {levels[-1] * 1e3:+.4f} mV, q = {decision}")
             return decision
 
-        probe = bisect_threshold(decide, -LATCH_BRACKET, LATCH_BRACKET, LATCH_STEPS)
+        # out2 - vamp sits up to about 20 mV from zero at ff_hot with mismatch, so the probe's
+        # bracket is centred where it brings the latch's + input back to vamp
+        centre = vamp_released - out2_released
+        probe = bisect_threshold(decide, centre - LATCH_BRACKET, centre + LATCH_BRACKET, LATCH_STEPS)
 
     figures.update(
         release1=out1_released - out1_reset,
