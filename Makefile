@@ -14,6 +14,7 @@ build/netlist/%.spice: xschem/%.sch
 
 -include rtl/rtl.mk
 -include flow/flow.mk
+-include doc/records.mk
 
 LEAVES := mux ota1 ota2 tgate tgate_small caps1 caps2
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc

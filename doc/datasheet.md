@@ -135,8 +135,9 @@ Wake-up at tt with 4 mV of overdrive, from the `wake` bench with the extracted c
 
 ![Supply current](supply_current.png)
 
-Active supply current against temperature at the typical process and 1.8 V, from the `active`
-bench with the extracted core.
+Supply current against temperature: deciding at 5 MHz at the typical process and 1.8 V, from
+the `active` bench, and in power-down at the fast process and 1.98 V, from the `pd` bench, both
+with the extracted core.
 
 ## Layout
 
