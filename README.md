@@ -54,8 +54,8 @@ the plan's block and timing tables.
 | sequencer_wrapper, phase-table errors through d_cosim and its bridges | 0 | 0 | 0 |
 | logic_bench and logic_reset, Icarus | 0 | 0 | |
 | noise, model estimate from .noise and the sampled kT/C | 250 uV | 149 uV | 180 uV (ff_hot) |
-| model_agreement, model threshold minus transistors | within 0.5 mV | +0.002 mV | +0.024 mV (ff_hot) |
-| model_samples, the same on 10 samples at tt, \|mean\| + 3 sigma | within 0.2 mV | 0.028 mV | |
+| model_agreement, model threshold minus transistors | within 0.5 mV | +0.002 mV | +0.025 mV (ff_hot) |
+| model_samples, the same on 10 samples at tt, \|mean\| + 3 sigma | within 0.2 mV | 0.027 mV | |
 | flow_setup_slow and flow_setup_fast, sequencer after routing, 5 % derate | at least 0 | | 1.68 ns (slow), 3.90 ns (fast) |
 | flow_hold_slow and flow_hold_fast | at least 0 | | 0.63 ns (slow), 0.17 ns (fast) |
 | flow_violations, routing DRC of the sequencer | 0 | 0 | |

@@ -92,7 +92,7 @@ their schematics with estimated wire loads. The last column names the source of 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
 | Offset, \|mean\| + 3 sigma | 30 mismatch samples at each corner, vth = 0.8 V | | 0.45 | 0.61 | mV | `offset`, extracted core |
-| Offset, mean | 30 samples at each corner | -0.06 | 0.06 | 0.23 | mV | `offset`, extracted core |
+| Offset, mean | 30 samples at each corner | -0.06 | 0.06 | 0.22 | mV | `offset`, extracted core |
 | Decisions at 4 mV overdrive | after an opposite 200 mV step, inputs at 0.3 and 1.3 V | | all correct | | | `decide`, extracted core |
 | Decisions with vin moving between the resets | vin steps in half-slot 3 | | all correct | | | `decide_late`, extracted core |
 | Gain from the input to the latch | end of compare | 55.5 | 59.0 | 60.3 | V/V | `model`, block runs on the extracted core |

@@ -93,19 +93,19 @@ decision cycles). The `noise` bench prints `noise_uv` with every term.
 
 ## Agreement with the transistors
 
-The figures below come from `signoff sim` runs of the `model` and `noise` benches on the extracted
-core, with the same netlists and settings as CI.
+The figures below come from the CI run of `signoff run signoff/iguzero.toml`, with the extracted
+core.
 
 | Corner | Model (mV) | Transistors (mV) | Error (mV) | Gain at the latch |
 |---|---|---|---|---|
 | tt | +0.056 | +0.054 | +0.002 | 59.0 |
 | ss_cold | +0.018 | +0.015 | +0.003 | 55.5 |
 | ss_hot | -0.051 | -0.073 | +0.022 | 56.0 |
-| ff_hot | +0.234 | +0.210 | +0.024 | 60.3 |
+| ff_hot | +0.235 | +0.210 | +0.025 | 60.3 |
 
 On 10 mismatch samples at tt the transistor thresholds spread from -0.15 to +0.37 mV, and the
 model follows each to within -0.008 and +0.015 mV. The project row model_samples holds |mean| +
-3 sigma of that error within 0.2 mV, and the run reads 0.028 mV. A model that returns zero scores
+3 sigma of that error within 0.2 mV, and the run reads 0.027 mV. A model that returns zero scores
 about 0.6 mV on the same samples.
 
 | Corner | cap | amp1_compare | amp2_compare | ampin1_reset | cin2_reset | Total (uV rms) |
