@@ -5,7 +5,6 @@ import argparse
 import math
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,6 +12,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from iguzero.loop import LoopError, break_loop  # noqa: E402
+from iguzero.search import SearchError, run_batch  # noqa: E402
 
 LOOPS = {
     "amp1": {"net": "ampin1", "gate": "gate1", "amplifier": "ota1", "output": "xcore.out1"},
@@ -125,10 +125,6 @@ def results(log):
     return found
 
 
-def errors(log):
-    return [line.strip() for line in log.splitlines() if line.lstrip().lower().startswith("error")]
-
-
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("loop", choices=sorted(LOOPS))
@@ -151,13 +147,7 @@ def main():
                                 vdd=float(environment("SIGNOFF_VDD")), net=loop["net"],
                                 gate=loop["gate"], runs=runs))
 
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True)
-    (folder / "loop.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise LoopError(f"ngspice failed with status {run.returncode}, see loop.log")
-    if errors(run.stdout + run.stderr):
-        raise LoopError(f"ngspice reported '{errors(run.stdout + run.stderr)[0]}'")
-    found = results(run.stdout)
+    found = results(run_batch(deck, folder / "loop.log"))
     for source in SOURCES:
         print(f"{source}: phase margin {found[source, 'pm_deg']:.2f} deg at "
               f"{found[source, 'ugf_mhz']:.2f} MHz, loop gain {found[source, 'loop_gain_db']:.1f} dB")
@@ -168,6 +158,6 @@ def main():
 if __name__ == "__main__":
     try:
         main()
-    except LoopError as error:
+    except (LoopError, SearchError) as error:
         print(f"loop.py: {error}", file=sys.stderr)
         sys.exit(1)

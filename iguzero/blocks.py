@@ -3,14 +3,13 @@
 import math
 import os
 import re
-import subprocess
 from pathlib import Path
 
 from iguzero.circuit import circuit_text, environment, project_text
 from iguzero.rig import (AMP_CORE, CORE, LATCH_PROBE, NODES, amp_core_rig, core_rig, node,
                          schedule_text, sequencer_schedule, sequencer_stand_in)
 from iguzero.loop import logical_lines
-from iguzero.search import SearchError, NgspiceRun, bisect_threshold
+from iguzero.search import SearchError, NgspiceRun, bisect_threshold, run_batch
 from model.threshold import Blocks
 
 LEVEL = 0.8              # V, vin and vth
@@ -394,19 +393,6 @@ def judge_small_signal(figures, noise_runs=True):
             for number, resistor in enumerate(resistors):
                 if not figures[f"{run}_resistor{number}_v"] > 0:
                     raise SearchError(f"the poly resistor {resistor} makes no noise in .noise")
-
-
-def run_batch(deck, log):
-    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
-                         text=True)
-    text = run.stdout + run.stderr
-    log.write_text(text)
-    if run.returncode != 0:
-        raise SearchError(f"ngspice failed with status {run.returncode}, see {log.name}")
-    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise SearchError(f"ngspice reported '{errors[0]}', see {log.name}")
-    return text
 
 
 # CAPACITOR RUN

@@ -164,6 +164,8 @@ def noise_run(folder, corner):
 class Curve:
     corner: str
     threshold_mv: float
+    transistor_mv: float
+    gain_at_latch: float
     sigma_mv: float
     differences_mv: list
     probabilities: list   # analytic
@@ -179,7 +181,8 @@ def curve(corner, model, noise, seed, decisions=SCURVE_DECISIONS, points=SCURVE_
     differences = [threshold + sigma * (-span + index * step) for index in range(points)]
     probabilities = [scurve.probability(difference, threshold, sigma) for difference in differences]
     ones = scurve.record(differences, threshold, sigma, decisions, seed)
-    return Curve(corner, threshold, sigma, differences, probabilities,
+    return Curve(corner, threshold, model["transistor_threshold_mv"], model["gain_at_latch"],
+                 sigma, differences, probabilities,
                  [count / decisions for count in ones])
 
 
@@ -296,9 +299,8 @@ def summary(records):
               "| Corner | Model threshold (mV) | Transistor threshold (mV) | Gain at the latch "
               "| Noise (uV rms) |", "|---|---|---|---|---|"]
     for item in found:
-        model = model_run(runs, item.corner)
-        lines.append(f"| {item.corner} | {item.threshold_mv:+.4f} | {model['transistor_threshold_mv']:+.4f} "
-                     f"| {model['gain_at_latch']:.1f} | {item.sigma_mv * 1e3:.1f} |")
+        lines.append(f"| {item.corner} | {item.threshold_mv:+.4f} | {item.transistor_mv:+.4f} "
+                     f"| {item.gain_at_latch:.1f} | {item.sigma_mv * 1e3:.1f} |")
     lines += ["", f"signoff sim exit status {status}", *(f"- {line}" for line in verdicts), ""]
     return "\n".join(lines)
 

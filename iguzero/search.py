@@ -47,6 +47,23 @@ def read_printed(lines, name):
     raise SearchError(f"ngspice printed no value for {name}: {' | '.join(lines)[-300:]}")
 
 
+def run_batch(deck, log):
+    """ngspice in batch mode on deck, in the deck's folder; its output is kept in log.
+
+    A non-zero status or any line that starts with 'error' fails the run.
+    """
+    run = subprocess.run(["ngspice", "-b", str(deck)], cwd=deck.parent, capture_output=True,
+                         text=True)
+    text = run.stdout + run.stderr
+    log.write_text(text)
+    if run.returncode != 0:
+        raise SearchError(f"ngspice failed with status {run.returncode}, see {log.name}")
+    errors = [line.strip() for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if errors:
+        raise SearchError(f"ngspice reported '{errors[0]}', see {log.name}")
+    return text
+
+
 FAILURE = re.compile(r"\berror\b|ignored!|not a valid|could not find|simulation aborted|"
                      r"timestep too small|no such vector", re.IGNORECASE)
 

@@ -1,6 +1,6 @@
 import pytest
 
-from iguzero.search import SearchError, NgspiceRun, bisect_threshold, read_printed
+from iguzero.search import SearchError, NgspiceRun, bisect_threshold, read_printed, run_batch
 
 
 def comparator(threshold):
@@ -98,3 +98,18 @@ def test_run_with_broken_deck_fails(tmp_path):
     with pytest.raises(SearchError):
         with NgspiceRun(deck, tmp_path, tmp_path / "log", end=100e-9, step=0.1e-9) as ngspice:
             ngspice.run_to(10e-9)
+
+
+# BATCH RUNS
+def test_batch_run_returns_its_output(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("batch\nv1 a 0 1\nr1 a 0 1k\n.control\nop\necho \"level = $&v(a)\"\n.endc\n.end\n")
+    assert "level = 1" in run_batch(deck, tmp_path / "deck.log")
+    assert (tmp_path / "deck.log").is_file()
+
+
+def test_batch_run_with_an_error_fails(tmp_path):
+    deck = tmp_path / "deck.sp"
+    deck.write_text("batch\nv1 a 0 1\nr1 a 0 1k\n.control\nop\nlet x = nothing + 1\n.endc\n.end\n")
+    with pytest.raises(SearchError, match="ngspice"):
+        run_batch(deck, tmp_path / "deck.log")
