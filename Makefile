@@ -17,10 +17,11 @@ build/netlist/%.spice: xschem/%.sch
 -include doc/records.mk
 
 LEAVES := mux ota1 ota2 tgate tgate_small caps1 caps2
+BLOCKS := bias latch
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout pictures
-layout: $(LEAVES:%=build/layout/%.gds) build/layout/amp_core.gds
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/amp_core.gds $(BLOCKS:%=build/layout/%.gds)
 pictures: doc/amp_core.png
 
 build/layout/ota1.gds build/layout/ota2.gds: layout/ota.tcl
@@ -28,7 +29,8 @@ build/layout/caps1.gds build/layout/caps2.gds: layout/caps.tcl
 build/layout/tgate_small.gds: layout/tgate.tcl
 build/layout/mux.gds build/layout/tgate.gds build/layout/tgate_small.gds: layout/shapes.tcl
 build/layout/caps1.gds build/layout/caps2.gds: layout/shapes.tcl
-build/layout/amp_core.gds: $(LEAVES:%=build/layout/%.gds)
+build/layout/amp_core.gds: $(LEAVES:%=build/layout/%.gds) layout/assembly.tcl
+build/layout/bias.gds build/layout/latch.gds: layout/ota.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)
