@@ -17,11 +17,12 @@ build/netlist/%.spice: xschem/%.sch
 -include doc/records.mk
 
 LEAVES := mux ota1 ota2 tgate tgate_small caps1 caps2
-BLOCKS := bias latch
+BLOCKS := bias latch drivers
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout pictures
-layout: $(LEAVES:%=build/layout/%.gds) build/layout/amp_core.gds $(BLOCKS:%=build/layout/%.gds)
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/amp_core.gds $(BLOCKS:%=build/layout/%.gds) \
+  build/layout/core.gds
 pictures: doc/amp_core.png
 
 build/layout/ota1.gds build/layout/ota2.gds: layout/ota.tcl
@@ -31,6 +32,8 @@ build/layout/mux.gds build/layout/tgate.gds build/layout/tgate_small.gds: layout
 build/layout/caps1.gds build/layout/caps2.gds: layout/shapes.tcl
 build/layout/amp_core.gds: $(LEAVES:%=build/layout/%.gds) layout/assembly.tcl
 build/layout/bias.gds build/layout/latch.gds: layout/ota.tcl
+build/layout/drivers.gds: layout/shapes.tcl
+build/layout/core.gds: build/layout/amp_core.gds $(BLOCKS:%=build/layout/%.gds) layout/assembly.tcl
 
 build/layout/%.gds: layout/%.tcl
 	@mkdir -p $(dir $@)

@@ -3,7 +3,6 @@
 * Every whole-circuit deck includes this file, and the offset search reads it for its own deck.
 .include $ROOT/spice/sequencer.spice
 .include $ROOT/spice/wire_loads.spice
-.include $ROOT/spice/core.spice
 .include $ROOT/spice/iguzero.spice
 .include $ROOT/benches/harness.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -20,8 +20,8 @@ xdut dvdd 0 res1 res2 track cmp latch res1_g res1_gb res2_g res2_gb track_g trac
 
 * LOADS
 * The switch gates are loaded by the amplifier core with its own gate wires, and by the
-* estimated runs from the drivers to the core and the latch.
-.include $ROOT/spice/wire_loads.spice
+* runs of the drawn core from the drivers to amp_core and the latch.
+.include $ROOT/benches/core_wires.spice
 ven en 0 {vdd}
 xbias avdd 0 en vbn vcn vcp vbp bias
 vvamp vamp 0 0.9
@@ -34,8 +34,8 @@ cvth vth 0 2p
 xcore avdd 0 vin vth vamp vbn vcn vcp vbp track_g track_gb cmp_g cmp_gb
 + res1_g res1_gb res2_g res2_gb out2 amp_core
 xlatch avdd 0 out2 vamp latch_g q latch
-xwires 0 vin vth vamp en q out2 vbn vcn vcp vbp res1_g res1_gb res2_g res2_gb
-+ track_g track_gb cmp_g cmp_gb latch_g wire_loads
+xwires 0 vamp en q out2 vbn vcn vcp vbp res1_g res1_gb res2_g res2_gb
++ track_g track_gb cmp_g cmp_gb latch_g core_wires
 
 .tran 0.02n 450n
 

@@ -51,7 +51,7 @@ cvin vin 0 2p
 vhigh high 0 {vdd}
 xcore avdd 0 vin vth vamp vbn vcn vcp vbp high 0 0 high high 0 high 0 out2 {net} {gate} amp_core
 xlatch avdd 0 out2 vamp 0 q latch
-xwires 0 vin vth vamp en q out2 vbn vcn vcp vbp high 0 high 0 high 0 0 high 0 wire_loads
+xwires 0 vamp en q out2 vbn vcn vcp vbp high 0 high 0 high 0 0 high 0 core_wires
 
 * PROBE
 vprobe {net} {gate} dc 0 ac 0
@@ -143,7 +143,7 @@ def main():
         for index, source in enumerate(SOURCES))
     deck = folder / "loop.sp"
     deck.write_text(DECK.format(loop=args.loop, header=environment("SIGNOFF_HEADER"), cells=cells,
-                                wires=ROOT / "spice/wire_loads.spice",
+                                wires=ROOT / "benches/core_wires.spice",
                                 vdd=float(environment("SIGNOFF_VDD")), net=loop["net"],
                                 gate=loop["gate"], runs=runs))
 

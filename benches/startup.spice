@@ -29,10 +29,10 @@ cvin vin 0 2p
 
 * CORE IN RESET
 * Both feedback switches and the threshold gate are closed, the input gate is open.
-.include $ROOT/spice/wire_loads.spice
+.include $ROOT/benches/core_wires.spice
 xcore avdd 0 vin vth vamp vbn vcn vcp vbp avdd 0 0 avdd avdd 0 avdd 0 out2 amp_core
 xlatch avdd 0 out2 vamp 0 q latch
-xwires 0 vin vth vamp en q out2 vbn vcn vcp vbp avdd 0 avdd 0 avdd 0 0 avdd 0 wire_loads
+xwires 0 vamp en q out2 vbn vcn vcp vbp avdd 0 avdd 0 avdd 0 0 avdd 0 core_wires
 
 * FORCED OPERATING POINT
 * Guesses near the running state, so that the reference does not depend on the start-up circuit.

@@ -6,9 +6,9 @@ import re
 from pathlib import Path
 
 from iguzero.circuit import circuit_text, environment, project_text
-from iguzero.rig import (AMP_CORE, CORE, LATCH_PROBE, NODES, amp_core_rig, core_rig, node,
-                         schedule_text, sequencer_schedule, sequencer_stand_in)
-from iguzero.loop import logical_lines
+from iguzero.rig import (CORE, CORE_CELL, LATCH_PROBE, NETS, NODES, core_rig, node,
+                         resistor_vectors, schedule_text, sequencer_schedule, sequencer_stand_in,
+                         subckt_lines)
 from iguzero.search import SearchError, NgspiceRun, bisect_threshold, run_batch
 from model.threshold import Blocks
 
@@ -72,17 +72,18 @@ class Rig:
         self.netlist = Path(environment("SIGNOFF_NETLIST"))
         if not self.netlist.is_file():
             raise SearchError(f"{self.netlist} is missing")
+        netlist = self.netlist.read_text()
+        self.resistors = resistor_vectors(netlist)
         self.cells = self.folder / "rig_cells.spice"
-        self.cells.write_text(amp_core_rig(self.netlist.read_text()))
+        self.cells.write_text(core_rig(netlist))
 
-    def deck(self, name, phases=None, latch_probe=False, extra="", schedule=None):
+    def deck(self, name, phases=None, extra="", schedule=None):
         """A deck of the rig, its phases from sources or, with schedule, from a state file."""
         harness = project_text("benches/harness.spice", self.folder)
         for plain, quiet in HARNESS_QUIET:
             if harness.count(plain) != 1:
                 raise SearchError(f"harness.spice does not hold '{plain}' exactly once")
             harness = harness.replace(plain, quiet)
-        core = core_rig(project_text("spice/core.spice", self.folder), latch_probe)
         if schedule is None:
             sequencer = sequencer_stand_in(phases)
         else:
@@ -91,7 +92,6 @@ class Rig:
             (self.folder / f"{name}_schedule.txt").write_text(schedule_text(schedule, outputs))
         circuit = circuit_text(self.folder, replace={
             "spice/sequencer.spice": sequencer,
-            "spice/core.spice": core,
             "benches/harness.spice": harness})
         path = self.folder / f"{name}.sp"
         path.write_text(TOP.format(title=f"iguzero model {name} run", header=self.header,
@@ -129,7 +129,7 @@ def release_run(rig, log=print):
     a decision, so that the latch's kickback cannot build up on ampin2.
     """
     saves = " ".join(node(name) for name in ("out1", "out2", "vamp", "q"))
-    deck = rig.deck("release", latch_probe=True, extra=f".save {saves}\n",
+    deck = rig.deck("release", extra=f".save {saves}\n",
                     schedule=release_intervals())
     figures = {}
     with NgspiceRun(deck, rig.folder, rig.folder / "release.log", end=RELEASE_END + CYCLE,
@@ -221,33 +221,25 @@ echo "{name}_total_v = $&onoise_total"
 wrdata {name}_spectrum.txt onoise_spectrum
 """
 
-# Contributions of the poly resistors, which must make noise
-RESISTORS = {
-    "latch_filter": ["xlatch.xrfilt"],
-    "bias_line": ["xbias.xr1.x0", "xbias.xr2.x0"],
-}
-
-
-def resistor_lines(name):
+def resistor_lines(name, vectors):
     lines = []
-    for number, resistor in enumerate(RESISTORS.get(name, [])):
-        vector = f"onoise_total_r.{CORE}.{resistor}.rbody"
+    for number, vector in enumerate(vectors.get(name, [])):
         lines += [f"let resistor{number} = {vector}",
                   f'echo "{name}_resistor{number}_v = $&resistor{number}"']
     return "".join(line + "\n" for line in lines)
 
 
-def small_signal_script(noise_runs=True):
-    """Control lines of the small-signal run."""
+def small_signal_script(resistors, noise_runs=True):
+    """Control lines of the small-signal run; resistors maps a noise run to its resistors' vectors."""
 
     def loop(name, index):
         return LOOP.format(index=index, sweep=SWEEP, net=NODES[f"ampin{index}"],
-                           gate=f"{AMP_CORE}.gate{index}", probe=f"v.{AMP_CORE}.vprobe{index}",
+                           gate=f"{CORE}.gate{index}", probe=f"v.{CORE}.vprobe{index}",
                            name=name)
 
     def noise(name, output):
         return NOISE.format(output=NODES[output], source="vdiff", sweep=SWEEP, name=name,
-                            checks=resistor_lines(name))
+                            checks=resistor_lines(name, resistors))
 
     levels = {name: node(name) for name in ("out1", "out2", "vamp", "ampin1")}
     script = ["set num_threads=1", "option noopiter"]
@@ -345,7 +337,7 @@ def read_spectrum(path):
 def small_signal_run(rig, noise_runs=True):
     """Loops, closed-loop gains and, with noise_runs, the .noise spectra of the rig."""
     deck = rig.deck("small_signal", small_signal_phases(),
-                    extra=".control\n" + small_signal_script(noise_runs) + ".endc\n")
+                    extra=".control\n" + small_signal_script(rig.resistors, noise_runs) + ".endc\n")
     text = run_batch(deck, rig.folder / "small_signal.log")
     names = [f"{configuration}_{level}" for configuration in ("reset", "compare")
              for level in ("out1_v", "out2_v", "ampin1_v")]
@@ -355,10 +347,10 @@ def small_signal_run(rig, noise_runs=True):
     if noise_runs:
         names += ["reset_ampin1_total_v", "compare_out1_total_v", "compare_out2_total_v",
                   "latch_filter_total_v", "bias_line_total_v"]
-        names += [f"{run}_resistor{number}_v" for run, resistors in RESISTORS.items()
-                  for number in range(len(resistors))]
+        names += [f"{run}_resistor{number}_v" for run, vectors in rig.resistors.items()
+                  for number in range(len(vectors))]
     figures = read_results(text, names)
-    judge_small_signal(figures, noise_runs)
+    judge_small_signal(figures, rig.resistors, noise_runs)
 
     if noise_runs:
         spectra = {name: read_spectrum(rig.folder / f"{name}_spectrum.txt")
@@ -374,7 +366,7 @@ def small_signal_run(rig, noise_runs=True):
     return figures
 
 
-def judge_small_signal(figures, noise_runs=True):
+def judge_small_signal(figures, resistors, noise_runs=True):
     """Fails a small-signal run whose operating point or noise cannot be trusted."""
     # the hold resistors must keep each amplifier at its reset point in compare
     for level in ("out1_v", "out2_v"):
@@ -389,33 +381,20 @@ def judge_small_signal(figures, noise_runs=True):
         if not MIDBAND < figures[stage]:
             raise SearchError(f"{stage[:-3]} of {figures[stage]:.4g} Hz lies below the midband")
     if noise_runs:
-        for run, resistors in RESISTORS.items():
-            for number, resistor in enumerate(resistors):
+        for run, vectors in resistors.items():
+            for number, vector in enumerate(vectors):
                 if not figures[f"{run}_resistor{number}_v"] > 0:
-                    raise SearchError(f"the poly resistor {resistor} makes no noise in .noise")
+                    raise SearchError(f"the poly resistor of {vector} makes no noise in .noise")
 
 
 # CAPACITOR RUN
 CAPACITORS = {
-    "cin1": [("amp_core", "cap", "ampin1"), ("caps1", "cap", "ampin")],
-    "cfb1": [("amp_core", "ampin1", "out1"), ("caps1", "ampin", "out")],
-    "cin2": [("amp_core", "out1", "ampin2"), ("caps2", "in", "ampin")],
-    "cfb2": [("amp_core", "ampin2", "out2"), ("caps2", "ampin", "out")],
+    "cin1": ("cap", "ampin1"),
+    "cfb1": ("ampin1", "out1"),
+    "cin2": ("out1", "ampin2"),
+    "cfb2": ("ampin2", "out2"),
 }
 CAPACITOR_FREQUENCY = 1e5
-
-
-def subckt_lines(netlist, cell):
-    lines, inside = [], False
-    for line in logical_lines(netlist):
-        words = line.split()
-        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
-            inside = True
-        elif inside and words[0].lower() == ".ends":
-            return lines
-        elif inside:
-            lines.append(line)
-    return lines
 
 
 def capacitor_lines(netlist, cell, first, second):
@@ -437,12 +416,8 @@ def capacitor_run(rig):
     """Cin1, Cfb1, Cin2 and Cfb2 from the cells' own capacitors, at the corner."""
     netlist = rig.netlist.read_text()
     lines, script = [], ["set num_threads=1", f"ac lin 1 {CAPACITOR_FREQUENCY:g} {CAPACITOR_FREQUENCY:g}"]
-    for name, places in CAPACITORS.items():
-        found = []
-        for cell, first, second in places:
-            found = capacitor_lines(netlist, cell, first, second)
-            if found:
-                break
+    for name, (first, second) in CAPACITORS.items():
+        found = capacitor_lines(netlist, CORE_CELL, NETS[first], NETS[second])
         if not found:
             raise SearchError(f"no capacitor for {name} in the netlist")
         lines += [f"vdrive_{name} {name}_a 0 dc 0 ac 1", f"vsense_{name} {name}_b 0 dc 0"]

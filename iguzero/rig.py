@@ -7,31 +7,35 @@ probes and noiseless hold resistors are added, and the sequencer is replaced by 
 
 import re
 
-from iguzero.loop import LoopError, add_lines, break_loop
+from iguzero.loop import WORD, LoopError, add_lines, break_loop, logical_lines, nodes_and_model
 from iguzero.search import SearchError
 
 PHASES = ["en", "res1", "res2", "track", "cmp", "latch"]
 
-# HIERARCHY OF THE HARNESS
+# NETS OF THE FLAT CORE
+# The core is simulated from its flat extraction, which keeps the names of core.spice with
+# an inner net x1/n written x1_n, so probes and loop breaks are found by those names.
 CORE = "xbench.xdut.xcore"
-AMP_CORE = f"{CORE}.xamp"
-NODES = {
-    "cap": f"{AMP_CORE}.cap",
-    "ampin1": f"{AMP_CORE}.ampin1",
-    "out1": f"{AMP_CORE}.out1",
-    "ampin2": f"{AMP_CORE}.ampin2",
-    "out2": f"{CORE}.out2",
-    "vamp": "vamp",
-    "q": "xbench.xdut.q",
-    "vref_filtered": f"{CORE}.xlatch.vref_f",
-    "vbn": f"{CORE}.vbn",
+CORE_CELL = "core"
+NETS = {
+    "cap": "xamp_cap",
+    "ampin1": "xamp_ampin1",
+    "out1": "xamp_out1",
+    "ampin2": "xamp_ampin2",
+    "out2": "out2",
+    "vref_filtered": "xlatch_vref_f",
+    "vbn": "vbn",
 }
+NODES = {name: f"{CORE}.{net}" for name, net in NETS.items()}
+NODES.update(vamp="vamp", q="xbench.xdut.q")
 LATCH_PROBE = f"v.{CORE}.vlatch_probe"
 
 # Both loops are broken at the amplifier's input gate by a 0 V source, which carries the
-# loop-gain probes and is a plain wire otherwise.
+# loop-gain probes and is a plain wire otherwise. The latch's + input is moved the same way
+# behind a 0 V source that the release run sets.
 LOOPS = {1: ("ampin1", "gate1", "ota1", "out1"), 2: ("ampin2", "gate2", "ota2", "out2")}
 INVERTING_INPUT = 3   # avdd avss inp inn out ...
+LATCH_INPUT = 2       # avdd avss inp vref clk q
 
 # Junction leakage on ampin1 reaches 10 pA at 125 C, which moves a hold of 1 GOhm by 10 mV,
 # so the hold is 100 MOhm. Across Cfb1 (133 fF) it puts a pole near 12 kHz, where the
@@ -40,8 +44,12 @@ HOLD_OHM = 1e8
 
 CAP_GROUND = 1e-6   # F, holds cap at ac ground in the compare noise runs
 
-LATCH_LINE = "xlatch avdd avss out2 vamp latch_g q latch"
-
+# Poly resistors whose noise the small-signal run checks, found by the nets they touch
+RESISTOR_NETS = {
+    "latch_filter": ("xlatch_vref_f",),
+    "bias_line": ("xbias_r1", "xbias_r2", "xbias_r3"),
+}
+POLY_RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po(_\d+p\d+)?$", re.IGNORECASE)
 
 def node(name):
     return f"v({NODES[name]})"
@@ -116,33 +124,67 @@ def schedule_text(intervals, outputs):
     return "\n".join(lines) + "\n"
 
 
-def amp_core_rig(netlist):
-    """Cell netlist with both reset loops broken at their input gates and held by resistors."""
-    lines = []
-    for index, (net, gate, amplifier, output) in LOOPS.items():
+def core_rig(netlist):
+    """Netlist with the flat core's reset loops and latch input broken and probed.
+
+    Only gates move, so every device keeps its place and a mismatch sample draws the same
+    values as in the threshold search.
+    """
+    breaks = [(NETS[net], gate, amplifier, INVERTING_INPUT) for net, gate, amplifier, _ in LOOPS.values()]
+    breaks.append((NETS["out2"], "latch_in", "latch", LATCH_INPUT))
+    for net, gate, amplifier, port in breaks:
         try:
-            netlist = break_loop(netlist, "amp_core", net, gate, amplifier, INVERTING_INPUT,
-                                 ports=False)
+            netlist = break_loop(netlist, CORE_CELL, net, gate, amplifier, port, ports=False)
         except LoopError as error:
             raise SearchError(str(error)) from None
+    lines = []
+    for index, (net, gate, _, output) in LOOPS.items():
         lines += [
-            f"vprobe{index} {net} {gate} dc 0 ac {{probe{index}_v}}",
-            f"iprobe{index} 0 {net} dc 0 ac {{probe{index}_i}}",
-            f"rhold{index} {net} {output} {HOLD_OHM:g} noisy=0",
+            f"vprobe{index} {NETS[net]} {gate} dc 0 ac {{probe{index}_v}}",
+            f"iprobe{index} 0 {NETS[net]} dc 0 ac {{probe{index}_i}}",
+            f"rhold{index} {NETS[net]} {NETS[output]} {HOLD_OHM:g} noisy=0",
         ]
-    lines.append(f"cground cap 0 {{cap_ground ? {CAP_GROUND:g} : 1e-18}}")
-    return add_lines(netlist, "amp_core", ["* MODEL RIG PROBES", *lines])
+    lines.append(f"vlatch_probe latch_in {NETS['out2']} dc 0")
+    lines.append(f"cground {NETS['cap']} 0 {{cap_ground ? {CAP_GROUND:g} : 1e-18}}")
+    return add_lines(netlist, CORE_CELL, ["* MODEL RIG PROBES", *lines])
 
 
-def core_rig(text, latch_probe):
-    """core.spice with, when asked, a probe source in series with the latch's + input.
+def resistor_vectors(netlist):
+    """ngspice's noise vectors of the core's poly resistors on the nets of RESISTOR_NETS.
 
-    The latch then sees out2 through AMP2's own output impedance, so that its kickback
-    acts on its trip point as it does in a decision.
+    The kit's fixed-width resistors wrap the plain one as x0, whose body is rbody.
     """
-    if text.count(LATCH_LINE) != 1:
-        raise SearchError(f"core.spice does not hold the line '{LATCH_LINE}' exactly once")
-    if not latch_probe:
-        return text
-    return text.replace(LATCH_LINE, "xlatch avdd avss latch_in vamp latch_g q latch\n"
-                                    "vlatch_probe latch_in out2 dc 0")
+    vectors = {run: [] for run in RESISTOR_NETS}
+    for line in subckt_lines(netlist, CORE_CELL):
+        words = WORD.findall(line)
+        if words[0][0] not in "xX":
+            continue
+        try:
+            nodes, model = nodes_and_model(words)
+        except LoopError as error:
+            raise SearchError(str(error)) from None
+        match = POLY_RESISTOR.match(model)
+        if not match:
+            continue
+        inner = ".x0" if match.group(1) else ""
+        for run, nets in RESISTOR_NETS.items():
+            if set(nodes[:2]) & set(nets):
+                vectors[run].append(f"onoise_total_r.{CORE}.{words[0].lower()}{inner}.rbody")
+    for run, found in vectors.items():
+        if not found:
+            raise SearchError(f"no poly resistor on {', '.join(RESISTOR_NETS[run])} in the core")
+    return vectors
+
+
+def subckt_lines(netlist, cell):
+    """Logical lines inside subcircuit cell; a missing or unclosed cell fails."""
+    lines, inside, found = [], False, False
+    for line in logical_lines(netlist):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == cell:
+            inside = found = True
+        elif inside and words[0].lower() == ".ends":
+            return lines
+        elif inside:
+            lines.append(line)
+    raise SearchError(f"no subcircuit {cell}" if not found else f"subcircuit {cell} has no .ends")

@@ -17,8 +17,4 @@ xamp avdd avss vin vth vamp vbn vcn vcp vbp track_g track_gb cmp_g cmp_gb
 * out2 rises when vin is above vth, so it takes the latch's + input
 xlatch avdd avss out2 vamp latch_g q latch
 
-* WIRE ESTIMATES
-xwires avss vin vth vamp en q out2 vbn vcn vcp vbp
-+ res1_g res1_gb res2_g res2_gb track_g track_gb cmp_g cmp_gb latch_g wire_loads
-
 .ends core

@@ -55,14 +55,18 @@ def sound_run():
                "compare_out2_v": 2e-4, "bandwidth1_hz": 1.3e7, "bandwidth2_hz": 2.6e7}
     for loop in ("amp1_reset", "amp2_reset", "amp1_compare", "amp2_compare"):
         figures[f"{loop}_crossover_hz"] = 2e7
-    for run, resistors in blocks.RESISTORS.items():
-        for number in range(len(resistors)):
+    for run, vectors in RESISTORS.items():
+        for number in range(len(vectors)):
             figures[f"{run}_resistor{number}_v"] = 4e-5
     return figures
 
 
+RESISTORS = {"latch_filter": ["onoise_total_r.x10.x0.rbody"],
+             "bias_line": ["onoise_total_r.x11.x0.rbody", "onoise_total_r.x12.rbody"]}
+
+
 def test_a_sound_run_passes():
-    blocks.judge_small_signal(sound_run())
+    blocks.judge_small_signal(sound_run(), RESISTORS)
 
 
 @pytest.mark.parametrize("name, value, message", [
@@ -78,23 +82,23 @@ def test_an_untrustworthy_run_fails(name, value, message):
     figures = sound_run()
     figures[name] = value
     with pytest.raises(SearchError, match=message):
-        blocks.judge_small_signal(figures)
+        blocks.judge_small_signal(figures, RESISTORS)
 
 
 def test_resistor_noise_is_not_judged_without_noise_runs():
     figures = sound_run()
     figures["latch_filter_resistor0_v"] = 0.0
-    blocks.judge_small_signal(figures, noise_runs=False)
+    blocks.judge_small_signal(figures, RESISTORS, noise_runs=False)
 
 
 # CAPACITORS FROM THE NETLIST
-def test_capacitors_between_two_nets_of_a_flat_cell():
-    netlist = (CASES / "loop_flat.spice").read_text()
-    found = blocks.capacitor_lines(netlist, "amp_core", "cap", "ampin1")
-    assert [words[0] for words in found] == ["X4"]
-    found = blocks.capacitor_lines(netlist, "amp_core", "res1_g", "ampin1")
-    assert [words[0] for words in found] == ["Cw0"]
-    assert blocks.capacitor_lines(netlist, "amp_core", "out1", "ampin2") == []
+def test_capacitors_between_two_nets_of_the_flat_core():
+    netlist = (CASES / "core_flat.spice").read_text()
+    found = blocks.capacitor_lines(netlist, "core", "xamp_cap", "xamp_ampin1")
+    assert [words[0] for words in found] == ["X4", "C0"]
+    found = blocks.capacitor_lines(netlist, "core", "res1_g", "xamp_ampin1")
+    assert [words[0] for words in found] == ["C1"]
+    assert blocks.capacitor_lines(netlist, "core", "xamp_out1", "xamp_ampin2") == []
 
 
 def test_capacitors_of_a_hierarchical_array():
@@ -128,31 +132,52 @@ def test_stand_in_with_a_missing_or_unknown_phase_fails(phases):
         rig.sequencer_stand_in(phases)
 
 
-def test_rig_breaks_both_loops_inside_the_core():
-    netlist = (CASES / "loop_flat.spice").read_text()
-    text = rig.amp_core_rig(netlist)
-    assert "X0 xamp1_f2 gate1 xamp1_tail avss" in text
-    assert "X5 xamp2_f2 gate2 xamp2_tail avss" in text
-    assert "vprobe1 ampin1 gate1 dc 0 ac {probe1_v}" in text
-    assert "rhold2 ampin2 out2 1e+08 noisy=0" in text
-    assert text.index("vprobe1") < text.index(".ends amp_core")
+def test_rig_breaks_both_loops_and_the_latch_input_inside_the_flat_core():
+    text = rig.core_rig((CASES / "core_flat.spice").read_text())
+    assert "X0 xamp_xamp1_f2 gate1 xamp_xamp1_tail avss" in text
+    assert "X2 xamp_xamp1_f2 gate1 xamp_xamp1_tail avss" in text
+    assert "X5 xamp_xamp2_f2 gate2 xamp_xamp2_tail avss" in text
+    assert "X7 xlatch_drain_p latch_in xlatch_tail avss" in text
+    assert "X8 latch_g latch_in latch_g avss" in text
+    assert "X9 xlatch_drain_m xlatch_vref_f xlatch_tail avss" in text, "the - input stays"
+    assert "X3 xamp_out1 res1_g xamp_ampin1 avss" in text, "the switch's source stays on ampin1"
+    assert "vprobe1 xamp_ampin1 gate1 dc 0 ac {probe1_v}" in text
+    assert "rhold2 xamp_ampin2 out2 1e+08 noisy=0" in text
+    assert "vlatch_probe latch_in out2 dc 0" in text
+    assert "cground xamp_cap 0" in text
+    assert text.index("vprobe1") < text.index(".ends core")
     header = next(line for line in text.splitlines() if line.startswith(".subckt"))
-    assert header.endswith("res2_g res2_gb out2"), "the core keeps its ports"
+    assert header.endswith("track cmp latch q"), "the core keeps its ports"
 
 
-def test_rig_without_an_amplifier_input_fails():
-    with pytest.raises(SearchError, match="no input gate"):
-        rig.amp_core_rig(".subckt amp_core a b\nR1 a b 1k\n.ends amp_core\n")
+def test_devices_keep_their_order_in_the_rig():
+    netlist = (CASES / "core_flat.spice").read_text()
+    order = [line.split()[0] for line in rig.core_rig(netlist).splitlines() if line[:1] in "XC"]
+    assert order == [f"X{number}" for number in range(13)] + ["C0", "C1"]
 
 
-def test_latch_probe_sits_between_out2_and_the_latch():
-    core = "xlatch avdd avss out2 vamp latch_g q latch\n"
-    assert rig.core_rig(core, latch_probe=False) == core
-    probed = rig.core_rig(core, latch_probe=True)
-    assert "xlatch avdd avss latch_in vamp latch_g q latch" in probed
-    assert "vlatch_probe latch_in out2 dc 0" in probed
-    with pytest.raises(SearchError):
-        rig.core_rig("xlatch avdd avss out2 vref latch_g q latch\n", latch_probe=True)
+@pytest.mark.parametrize("netlist, message", [
+    (".subckt core a b\nR1 a b 1k\n.ends core\n", "no input gate"),
+    (".subckt core avdd avss vin\nxamp avdd avss vin amp_core\nxlatch avdd avss out2 vamp latch_g q latch\n"
+     ".ends core\n", "no input gate"),
+    (".subckt amp_core a b\nX0 a ampin1 b b sky130_fd_pr__nfet_01v8\n.ends amp_core\n", "no subcircuit core"),
+])
+def test_rig_needs_the_flat_core(netlist, message):
+    with pytest.raises(SearchError, match=message):
+        rig.core_rig(netlist)
+
+
+def test_poly_resistors_are_found_by_their_nets():
+    vectors = rig.resistor_vectors((CASES / "core_flat.spice").read_text())
+    assert vectors == {"latch_filter": ["onoise_total_r.xbench.xdut.xcore.x10.x0.rbody"],
+                       "bias_line": ["onoise_total_r.xbench.xdut.xcore.x11.x0.rbody",
+                                     "onoise_total_r.xbench.xdut.xcore.x12.rbody"]}
+
+
+def test_a_missing_poly_resistor_fails():
+    netlist = (CASES / "core_flat.spice").read_text().replace("X10 xlatch_vref_f vamp", "X10 vamp vamp")
+    with pytest.raises(SearchError, match="no poly resistor on xlatch_vref_f"):
+        rig.resistor_vectors(netlist)
 
 
 # PHASES OF THE RELEASE RUN

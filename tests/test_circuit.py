@@ -33,8 +33,9 @@ def test_circuit_is_typed_out_from_the_decks_include(tmp_path, monkeypatch):
     cells = kit(tmp_path, monkeypatch)
     text = circuit.circuit_text(tmp_path)
     assert "$ROOT" not in text and "$PDK_ROOT" not in text
-    for subcircuit in ("sequencer", "core", "iguzero", "harness"):
+    for subcircuit in ("sequencer", "wire_loads", "iguzero", "harness"):
         assert f".subckt {subcircuit} " in text.lower()
+    assert ".subckt core " not in text.lower(), "the drawn core comes from the configuration"
     assert f".include {cells}" in text
 
 
@@ -63,7 +64,7 @@ def test_a_replaced_file_stands_in_its_place(tmp_path, monkeypatch):
     text = circuit.circuit_text(tmp_path, replace={"spice/sequencer.spice": stand_in})
     assert stand_in in text
     assert "d_cosim" not in text
-    assert ".subckt core " in text
+    assert ".subckt iguzero " in text
 
 
 def test_a_replacement_for_a_file_not_included_fails(tmp_path, monkeypatch):

@@ -1,10 +1,7 @@
 Gain of the amplifier core from the input pins to out2 at the end of compare
 
 .param overdrive = 4m
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/drivers.spice
-.include $ROOT/build/netlist/latch.spice
-.include $ROOT/spice/wire_loads.spice
+.include $ROOT/benches/core_wires.spice
 
 * SUPPLIES AND BIAS
 vavdd avdd 0 {vdd}
@@ -37,8 +34,8 @@ xdrivers dvdd 0 res1 res2 track cmp latch res1_g res1_gb res2_g res2_gb track_g 
 xcore avdd 0 vin vth vamp vbn vcn vcp vbp track_g track_gb cmp_g cmp_gb
 + res1_g res1_gb res2_g res2_gb out2 amp_core
 xlatch avdd 0 out2 vamp latch_g q latch
-xwires 0 vin vth vamp en q out2 vbn vcn vcp vbp res1_g res1_gb res2_g res2_gb
-+ track_g track_gb cmp_g cmp_gb latch_g wire_loads
+xwires 0 vamp en q out2 vbn vcn vcp vbp res1_g res1_gb res2_g res2_gb
++ track_g track_gb cmp_g cmp_gb latch_g core_wires
 
 .control
 save v(out2)

@@ -1,7 +1,5 @@
 AMP1 open-loop DC gain with inp, inn and out at 0.9 V
 
-.include $ROOT/build/netlist/bias.spice
-
 * SUPPLIES AND BIAS
 vavdd avdd 0 {vdd}
 ven en 0 {vdd}

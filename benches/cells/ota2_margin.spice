@@ -1,7 +1,5 @@
 AMP2 phase margin in unity feedback with the latch input and caps2 on its output
 
-.include $ROOT/build/netlist/bias.spice
-.include $ROOT/build/netlist/latch.spice
 
 * SUPPLIES AND BIAS
 vavdd avdd 0 {vdd}
