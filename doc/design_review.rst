@@ -178,3 +178,47 @@ Findings of the layout and model review
        reset values, and weights the density by the double-sampling transfer. A teraohm hold was
        not used, because junction leakage at 125 C would move it by volts.
      - ``noise`` at every corner; the tests of the small-signal run's checks
+
+Findings of the whole-macro review
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D2
+     - The drivers and the sequencer tie ``dvss`` to the substrate and the analog cells tie
+       ``avss``, so extraction joins the two grounds through the substrate while the netlists keep
+       two ports, and LVS of ``core`` fails.
+     - blocks every extracted whole-macro figure
+     - The drivers are drawn in a deep n-well ringed by n-well on ``dvdd``, with their p-well
+       tapped to ``dvss`` inside it and every ``avss`` tap outside. A trial extraction of the
+       drivers beside an ``avss`` tap gave three nets (``dvdd``, ``dvss``, ``avss``), and two with
+       the deep n-well erased. The sequencer's region follows when the macro is assembled.
+     - LVS of ``drivers`` and ``core`` in ``signoff/amp_core.toml``; the planted fault
+       ``core_drivers_on_avdd``, which must fail LVS of ``core``
+   * - D3
+     - Once ``core`` is drawn, the model's rig would still read ``spice/core.spice`` and the
+       hierarchical probe names, which the flat extraction does not have, or draw its mismatch
+       from another netlist than the bisection.
+     - model rows fail or compare different netlists
+     - The rig reads the netlist that the configuration simulates. It breaks both reset loops
+       and the latch's + input by moving the MOS gates on ``xamp_ampin1``, ``xamp_ampin2`` and
+       ``out2`` inside the flat ``core``, probes the nets by the names that the extraction keeps,
+       and finds the poly resistors whose noise it checks by the nets they touch. Only gates move,
+       so every device keeps its place and its mismatch draw.
+     - ``model_agreement`` and ``noise`` at every corner and ``model_samples`` at tt, all on the
+       extracted ``core``; the rig's tests on a flat netlist and on the extraction of the drawn
+       ``core``
+   * - D6
+     - At ss, 1.62 V, 125 C with resistors low the constant-gm bias raises the active ``avdd``
+       current to about 252 uA, over the 250 uA that the specification sets at typical.
+     - datasheet maximum over 250 uA
+     - The datasheet gives the typical figure and the maximum over the four corners and the
+       crossings, from a named run.
+     - ``active`` at the four corners and the ``active_current`` row of the crossing run

@@ -1,4 +1,5 @@
-"""Input-referred noise of the comparator: the sampled kT/C and the .noise of its amplifiers.
+"""Input-referred noise of the comparator: the sampled kT/C, the .noise of its amplifiers and
+the decision noise of its latch.
 
 ngspice has no periodic noise analysis, so each term is an estimate. A noise that is
 sampled twice, once when AMP2 stores out1 at res2 and once at the latch 75 ns later, is
@@ -32,18 +33,23 @@ def double_sampling(frequency, interval=SAMPLE_INTERVAL):
 
 
 def terms(temperature, capacitors, gain1, gain2, gain, tau1, ampin1_reset_rms,
-          frequencies, out1_density, out2_density, transfer21):
+          frequencies, out1_density, out2_density, transfer21, latch_sigma=None):
     """Input-referred rms terms in V.
 
     capacitors holds cin1, cfb1, cin2 and cfb2 in F.
     out1_density and out2_density are the compare-phase output noise densities (V/rtHz)
     with cap at ac ground, transfer21 the magnitude of out2/out1, all on frequencies.
     gain1 and gain2 are the closed-loop gains of the stages and gain the gain at the latch.
+    latch_sigma is the StrongARM latch's own decision noise at its input (V rms), from the
+    seeded S-curve of the latch alone; it adds the term latch = latch_sigma / gain, and without
+    it the terms leave the latch out.
     """
     kt = BOLTZMANN * (temperature + KELVIN)
     cin1, cfb1, cin2, cfb2 = (capacitors[name] for name in ("cin1", "cfb1", "cin2", "cfb2"))
-    for name, value in (*capacitors.items(), ("gain1", gain1), ("gain2", gain2),
-                        ("gain", gain), ("tau1", tau1)):
+    checked = [*capacitors.items(), ("gain1", gain1), ("gain2", gain2), ("gain", gain), ("tau1", tau1)]
+    if latch_sigma is not None:
+        checked.append(("latch_sigma", latch_sigma))
+    for name, value in checked:
         if not value > 0:
             raise ValueError(f"{name} must be positive, not {value}")
 
@@ -66,8 +72,13 @@ def terms(temperature, capacitors, gain1, gain2, gain, tau1, ampin1_reset_rms,
     # Cin2's kT/C frozen at res2 moves out2 the same way
     cin2_term = math.sqrt(kt / cin2) * (cin2 + cfb2) / cfb2 / gain
 
-    return {"cap": cap, "amp1_compare": amp1, "amp2_compare": amp2,
-            "ampin1_reset": ampin1, "cin2_reset": cin2_term}
+    found = {"cap": cap, "amp1_compare": amp1, "amp2_compare": amp2,
+             "ampin1_reset": ampin1, "cin2_reset": cin2_term}
+
+    # the latch's own noise, sampled once at its decision
+    if latch_sigma is not None:
+        found["latch"] = latch_sigma / gain
+    return found
 
 
 def total(noise_terms):

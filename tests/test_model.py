@@ -155,6 +155,24 @@ def test_amp2_term_excludes_what_amp1_brings():
     assert terms["amp2_compare"] == pytest.approx(8e-8 * math.sqrt(1e9 - 1e3) / 64, rel=1e-9)
 
 
+def test_latch_noise_over_the_gain_at_the_latch():
+    # 550 uV at the latch over a gain of 55
+    terms = noise_terms(gain=55.0, latch_sigma=550e-6)
+    assert terms["latch"] == pytest.approx(10e-6, rel=1e-12)
+    assert noise.total(terms) == pytest.approx(
+        math.sqrt(noise.total(noise_terms(gain=55.0)) ** 2 + 10e-6 ** 2), rel=1e-12)
+
+
+def test_terms_without_the_latch_leave_it_out():
+    assert "latch" not in noise_terms()
+
+
+@pytest.mark.parametrize("sigma", [0.0, -500e-6, float("nan")])
+def test_garbled_latch_noise_fails(sigma):
+    with pytest.raises(ValueError):
+        noise_terms(latch_sigma=sigma)
+
+
 def test_total_is_root_sum_square():
     assert noise.total({"a": 3e-6, "b": 4e-6}) == pytest.approx(5e-6, rel=1e-12)
 

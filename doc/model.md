@@ -3,8 +3,9 @@
 The model in `model/` predicts the decision threshold of iguzero (the input difference
 vin - vth at which dout turns to 1) and its input-referred noise from a handful of block
 figures. Every figure comes from a block run at the corner, and with mismatch from the same
-sample, of the very netlist that the whole circuit uses: the extracted `amp_core` with the bias,
-latch and drivers from their schematics. No figure is typed in from an earlier run.
+sample, of the very netlist that the whole circuit uses: the flat extraction of the drawn `core`
+(bias, amplifier core, latch and drivers with the wires between them). No figure is typed in
+from an earlier run.
 
 ## Threshold
 
@@ -42,7 +43,8 @@ adds to u_1. In the threshold search that part is well under a microvolt.
 ## Noise
 
 ngspice has no periodic noise analysis, so the noise figure is an estimate. It combines `.noise`
-of the amplifiers in their reset and compare configurations with the sampled kT/C. A noise that
+of the amplifiers in their reset and compare configurations with the sampled kT/C and the latch's
+own decision noise. A noise that
 is sampled twice, once as AMP2 stores out1 at res2 and once at the latch 75 ns later, is weighted
 by the transfer of that difference, |1 - exp(-j w 75 ns)|^2, and not by doubling a wide-band
 integral. The terms add in root-sum-square.
@@ -54,12 +56,39 @@ integral. The terms add in root-sum-square.
 | amp2_compare | sqrt(integral of (S_out2 - \|H_21\|^2 S_out1) df) / G, sampled once at the latch |
 | ampin1_reset | reset-phase noise on ampin1 x (Cin1 + Cfb1) / Cfb1 x exp(-25 ns / tau1) / G_1 |
 | cin2_reset | sqrt(kT / Cin2) x (Cin2 + Cfb2) / Cfb2 / G |
+| latch | sigma_L / G, the latch's decision noise at its input over the gain at the latch |
 
 S_out1 and S_out2 are the compare-phase output densities with cap held at ac ground, so that the
 noise of the mux and of the sources, which is the kT/C of cap, is not counted twice. H_21 is
 out2/out1 from the same run. Cin1, Cfb1, Cin2 and Cfb2 come from the capacitors of the netlist
-(the MIM units and the extracted coupling between the same nets), simulated at the corner. The
-StrongARM's own noise is not estimated, because it needs a transient noise run.
+(the MIM units and the extracted coupling between the same nets), simulated at the corner.
+
+### Latch noise
+
+ngspice's devices make no noise in transient, so `iguzero/latch_noise.py` measures sigma_L on
+the latch alone at the corner of the run, with out2 modelled by 20 kOhm and 65 fF on `inp` as in
+`latch_check` and `vamp` from 2 kOhm and 10 pF. Both source resistors are noiseless, because
+AMP2's noise is counted apart.
+
+- `.noise` in the integration state gives the input-referred density. The clock is high and
+  `out_p` and `out_m` are tied to avdd by noiseless 100 Ohm resistors, so the cross-coupled pair
+  cannot regenerate and the input pair carries its whole tail current, as at the start of a
+  decision. The density holds the input pair's thermal floor and flicker noise and, below about
+  30 MHz, the noise of the reference filter's resistor.
+- A seeded S-curve gives sigma_L. A PWL source in series with `inp` carries Gaussian noise with
+  that density, drawn by NumPy with a fixed seed, from about 12 kHz up to 3 GHz in samples 50 ps
+  apart. The latch is clocked as in a decision cycle and reads 400 decisions at 25 overdrives
+  within 2.4 mV of its trip point, in random order, and a probit fit of the decisions gives
+  sigma_L with its standard error (about 10 %).
+
+Above a few GHz the input-referred density rises, because the input gate drives the tail and the
+drains through its capacitances, and noise put on the gate there reaches the decision in ways
+that channel noise does not. The source therefore stops at 3 GHz, where the density is within 1.2
+times its floor at every corner; the run fails beyond 1.41. Cutoffs of 2, 3 and 5 GHz gave 631,
+621 and 622 uV at ss_hot on the same draw. The floor is about 2.2 times the long-channel figure
+of the input pair (15.2 against 7.0 nV/rtHz at tt), mostly from the kit's channel-noise model.
+The term is an estimate: the density is taken at the start of integration, and the noise of the
+clocked tail and of the regenerating pair enters only through it.
 
 ## Block runs
 
@@ -120,7 +149,6 @@ about 0.6 mV on the same samples.
 - The model puts out2 - vamp at the latch 0.2 to 0.3 mV below the level that the release run's
   decision cycles read for vin = vth, in every sample. Over the gain of about 59 this is about
   0.005 mV at the input, and it is the largest part of the remaining error.
-- The StrongARM's own noise is not in the estimate.
 - A deck of a signoff run that is rerun by hand must see the run's `.spiceinit`
   (`SPICE_USERINIT_DIR` set to the run's spice folder). Without it ngspice leaves its HSPICE
   compatibility mode, and a mismatch sample draws other values.
