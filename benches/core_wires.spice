@@ -12,10 +12,10 @@ cw_en en avss 3f             $ bias to the bottom edge
 cw_q q avss 3f               $ latch to the bottom edge
 
 * BIAS LINES
-cw_vbn vbn avss 20f
-cw_vcn vcn avss 27f
-cw_vcp vcp avss 28f
-cw_vbp vbp avss 22f
+cw_vbn vbn avss 19f
+cw_vcn vcn avss 26f
+cw_vcp vcp avss 26f
+cw_vbp vbp avss 21f
 
 * SWITCH GATES
 cw_res1_g res1_g avss 7f

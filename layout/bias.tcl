@@ -72,8 +72,8 @@ set left 1.3
 set inner [expr {$width - 0.2}]
 
 # Substrate tap rows from the bottom up, and the well tap at the foot of the PMOS rows.
-array set ptap {rail 0.15 below_resistor 15.85 above_resistor 18.6 below_mirror 22.5 above_mirror 29.5}
-set ntap 30.6
+array set ptap {rail 0.15 below_resistor 15.85 above_resistor 18.6 below_mirror 22.5 above_mirror 29.5 above_core 40.3}
+set ntap 41.4
 
 # LANES
 # Long vertical runs are metal3 lanes, one column a net, and the rows reach them on metal2.
@@ -167,17 +167,17 @@ foreach {net x0 x1} [list en $en_pin $lane(en) x [strip_of island 3] [strip_of m
 }
 foreach net {en avdd vbp en_b vbn} { stack $lane($net) $line($net) }
 
-# GM RESISTOR
+# CORE RESISTOR
 # R1 and R2 are two parallel bars joined at the right, with their free ends on the left.
 set resistor_y 17.5
 box 0 0 0 0
-magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 res w 0.35 l 8.5 nx 2 guard 0
+magic::gencell sky130::sky130_fd_pr__res_high_po_0p35 res w 0.35 l 4.6 nx 2 guard 0
 select cell res
 rotate 90
-centre [expr {$left + 6.33}] $resistor_y
+centre [expr {$left + 4.38}] $resistor_y
 set end(r1) [expr {$resistor_y + 0.415}]
 set end(r3) [expr {$resistor_y - 0.415}]
-shape metal1 11.8 [expr {$end(r3) - 0.125}] 13.9 [expr {$end(r1) + 0.125}]
+shape metal1 7.9 [expr {$end(r3) - 0.125}] 10.0 [expr {$end(r1) + 0.125}]
 hline metal1 0.94 1.5 $end(r1)
 stack $lane(r1) $end(r1)
 
@@ -209,12 +209,12 @@ foreach name {mn3 mnd} {
 run $level(vcn) [list [strip_of mn3 0] [strip_of mnd 0]] $lane(vcn)
 
 # NMOS MIRROR
-# Two rows of five 2/2 units, D B A B D above D B C B D: A (MN1) and C (MN4) sit in the
-# middle of the four MN2 fingers (B). The rows face each other across one vbn bar.
+# Two rows of five 2/2 units, D D A D D above D D C D D: A (MN1) and C (MN4) sit in the
+# middle between dummies. The rows face each other across one vbn bar.
 set pitch 3.0
 set yc(lower) 24.7
 set yc(upper) 27.8
-foreach row {lower upper} pattern {{D B C B D} {D B A B D}} {
+foreach row {lower upper} pattern {{D D C D D} {D D A D D}} {
     foreach unit $pattern k {0 1 2 3 4} {
         set x [expr {$left + 1.29 + $k * $pitch}]
         set up [expr {($row eq "lower") == ($unit ne "D")}]
@@ -225,7 +225,7 @@ foreach row {lower upper} pattern {{D B C B D} {D B A B D}} {
 set bar_bottom [expr {$yc(lower) + 1.16}]
 set bar_top [expr {$yc(upper) - 1.16}]
 set level(vbn) [expr {($bar_bottom + $bar_top) / 2}]
-shape metal1 [expr {[lindex $units(lower,B) 0] - 0.98}] $bar_bottom [expr {$lane(vbn) + 0.16}] $bar_top
+shape metal1 2.9 $bar_bottom [expr {$lane(vbn) + 0.16}] $bar_top
 stack $lane(vbn) $level(vbn)
 
 # Dummies: gate, source and drain under one metal1 cover that reaches the tap beside them.
@@ -241,28 +241,61 @@ set x [lindex $units(upper,A) 0]
 vline metal1 [expr {$x + 1.145}] $bar_top $yc(upper) 0.23
 vline metal1 [expr {$x - 1.145}] $yc(upper) $ptap(above_mirror) 0.23
 
-set drains [lmap x $units(lower,B) {expr {$x + 1.145}}]
-set sources [lmap x $units(lower,B) {expr {$x - 1.145}}]
-run [expr {$yc(upper) + 0.5}] $drains $lane(vbp)
-run [expr {$yc(upper) - 0.5}] $sources $lane(r1)
-run [expr {$yc(lower) + 0.75}] $drains $lane(vbp)
 run [expr {$yc(lower) + 0.25}] [expr {[lindex $units(lower,C) 0] + 1.145}] $lane(vcp)
-run [expr {$yc(lower) - 0.25}] $sources $lane(r1)
 set x [expr {[lindex $units(lower,C) 0] - 1.145}]
 set y [expr {$yc(lower) - 0.75}]
 via $x $y
 vline metal2 $x $yc(ms4) $y
 via $x $yc(ms4)
 
+# CORE PAIR
+# Two rows of 4/1 fingers, MN2 MN5 MN2 in each, facing each other across one va bar. MN2
+# has four fingers a side and MN5 two, so that the pair shares one centroid. MN5's drain
+# reaches the bar on metal2 from the far side of its row's tracks.
+set yc(core_lower) 32.6
+set yc(core_upper) 37.7
+set xc_core {4.025 8.585 13.145}
+foreach row {core_lower core_upper} up {1 0} side {-1 1} {
+    set drains {}
+    set sources {}
+    foreach name [list ${row}_a ${row}_b ${row}_c] kind {mn2 mn5 mn2} x $xc_core nf {4 2 4} {
+        place $name nfet_01v8 4 1 $nf $x $yc($row) $up [expr {!$up}]
+        for {set i 0} {$i <= $nf} {incr i} {
+            set xs [strip_of $name $i]
+            if {$kind eq "mn2"} {
+                lappend [expr {$i % 2 ? "drains" : "sources"}] $xs
+            } elseif {$i % 2} {
+                set drain_va $xs
+            } else {
+                set tap_y [expr {$up ? $ptap(above_mirror) + 0.4 : $ptap(above_core) + 0.1}]
+                vline metal1 $xs $tap_y $yc($row) 0.23
+            }
+        }
+    }
+    run [expr {$yc($row) + $side * 0.5}] $drains $lane(vbp)
+    run [expr {$yc($row) + $side * 1.2}] $sources $lane(r1)
+    set level(${row}_r1) [expr {$yc($row) + $side * 1.2}]
+    set va($row) $drain_va
+}
+set bar_bottom [expr {$yc(core_lower) + 2.16}]
+set bar_top [expr {$yc(core_upper) - 2.16}]
+set level(va) [expr {($bar_bottom + $bar_top) / 2}]
+shape metal1 [expr {[gate_of core_lower_a 0] - 0.48}] $bar_bottom [expr {[gate_of core_lower_c 3] + 0.48}] $bar_top
+foreach row {core_lower core_upper} {
+    via $va($row) $yc($row)
+    via $va($row) $level(va)
+    vline metal2 $va($row) $yc($row) $level(va)
+}
+
 # PMOS ROWS
-set yc(switch) 32.35
-set yc(top) 36.0
+set yc(switch) 43.15
+set yc(top) 46.8
 set rail [expr {$yc(top) + 1.75 + 0.6}]
 set height [expr {$rail + 0.8}]
 
-# Mirror row D MP1 MP2 MP3 D, with MP4 apart under the lanes. Every source rises to the
+# Mirror row MP5 MP1 MP2 MP3 D, with MP4 apart under the lanes. Every source rises to the
 # rail, and MP2 and MP4 are the diodes.
-foreach unit {D MP1 MP2 MP3 D} k {0 1 2 3 4} {
+foreach unit {MP5 MP1 MP2 MP3 D} k {0 1 2 3 4} {
     set x [expr {$left + 0.79 + 2.0 * $k}]
     set active [expr {$unit ne "D"}]
     device top_$k pfet_01v8 3.5 1 1 $x $yc(top) [expr {!$active}] $active
@@ -280,15 +313,15 @@ vline metal1 [expr {$mp4 - 0.645}] [expr {$bottom + 0.25}] [expr {$rail + 0.1}] 
 lassign [pads pfet $yc(top) 3.5 bottom] pad_bottom pad_top
 shape metal1 [expr {$mp4 - 0.48}] $pad_bottom [expr {$mp4 + 0.76}] $pad_top
 vline metal1 [expr {$mp4 + 0.645}] $pad_bottom [expr {$bottom + 0.25}] 0.23
-set level(vbp) [gatebar pfet $yc(top) 3.5 bottom [expr {$pmos_x(1) - 0.48}] 13.315]
+set level(vbp) [gatebar pfet $yc(top) 3.5 bottom [expr {$pmos_x(0) - 0.48}] 13.315]
 vline metal1 [expr {$pmos_x(2) + 0.645}] $pad_top $yc(top) 0.23
 stack $lane(vbp) $level(vbp)
 
-# Cascode switches MS1 and MS3 under the drains of MP1 and MP3, and the clamps MPD1 and
+# Switches MS5, MS1 and MS3 under the drains of MP5, MP1 and MP3, and the clamps MPD1 and
 # MPD2 in one diffusion (vbp, avdd, vcp) under MP4.
 set upper [expr {$yc(switch) + 0.25}]
 set lower [expr {$yc(switch) - 0.25}]
-foreach name {ms1 ms3} k {1 3} {
+foreach name {ms5 ms1 ms3} k {0 1 3} {
     place $name pfet_01v8 1 0.15 1 [expr {$pmos_x($k) + 0.645 + 0.22}] $yc(switch) 0 1
     set x [strip_of $name 0]
     via $x $upper
@@ -297,7 +330,7 @@ foreach name {ms1 ms3} k {1 3} {
     via [strip_of $name 1] $lower
 }
 place mpd pfet_01v8 0.42 0.5 2 13.945 $upper 1 0
-set y [gatebar pfet $yc(switch) 1 bottom [expr {$xc(ms1) - 0.145}] [expr {$xc(ms3) + 0.145}]]
+set y [gatebar pfet $yc(switch) 1 bottom [expr {$xc(ms5) - 0.145}] [expr {$xc(ms3) + 0.145}]]
 set x [expr {($xc(ms1) + $xc(ms3)) / 2}]
 via $x $y
 hline metal2 $x $lane(en_b) $y
@@ -305,11 +338,14 @@ via2 $lane(en_b) $y
 set level(en) [gatebar pfet $upper 0.42 top [expr {$lane(en) - 0.16}] [expr {[gate_of mpd 1] + 0.23}]]
 stack $lane(en) $level(en)
 
-# MS1 drains vbn onto a metal3 jumper down to the mirror's bar, MS3 drains vcn to its lane.
-set x [strip_of ms1 1]
-via2 $x $lower
-vline metal3 $x $level(vbn) $lower 0.4
-stack $x $level(vbn)
+# MS5 and MS1 drain onto metal3 jumpers down to the vbn and va bars, MS3 drains vcn to its
+# lane.
+foreach {name net} {ms5 vbn ms1 va} {
+    set x [strip_of $name 1]
+    via2 $x $lower
+    vline metal3 $x $level($net) $lower 0.4
+    stack $x $level($net)
+}
 run $lower [strip_of ms3 1] $lane(vcn)
 set x [strip_of mpd 0]
 via $x $upper
@@ -326,7 +362,7 @@ foreach {name y} [array get ptap] {
     tap p 0.2 $y $inner [expr {$y + 0.5}]
 }
 foreach x [list 0.2 [expr {$width - 0.7}]] {
-    tap p $x $ptap(rail) [expr {$x + 0.5}] [expr {$ptap(above_mirror) + 0.5}]
+    tap p $x $ptap(rail) [expr {$x + 0.5}] [expr {$ptap(above_core) + 0.5}]
     tap n $x $ntap [expr {$x + 0.5}] [expr {$height - 0.2}]
 }
 tap n 0.2 $ntap $inner [expr {$ntap + 0.5}]
@@ -337,7 +373,7 @@ shape metal1 0 $rail $width $height
 stack $lane(avdd) [expr {$ntap + 0.25}]
 
 # LANE RUNS
-array set pin_y {vbp 37.0 vbn 36.2 vcn 35.4 vcp 34.6}
+array set pin_y {vbp 47.8 vbn 47.0 vcn 46.2 vcp 45.4}
 foreach {net y0 y1} [list \
         en $line(en) $level(en) \
         avdd $line(avdd) [expr {$ntap + 0.25}] \
@@ -346,7 +382,7 @@ foreach {net y0 y1} [list \
         vbn $line(vbn) $pin_y(vbn) \
         vcn $level(vcn) $pin_y(vcn) \
         vcp [expr {$yc(lower) + 0.25}] $pin_y(vcp) \
-        r1 $end(r1) [expr {$yc(upper) - 0.5}]] {
+        r1 $end(r1) $level(core_upper_r1)] {
     vline metal3 $lane($net) $y0 $y1 0.4
 }
 

@@ -94,7 +94,7 @@ proc bar {x0 x1 span} {
 # spec holds the unit sizes and patterns, with rows listed from the bottom up. The mirror
 # cascodes take the sinks' width unless mirror_casc_w is given.
 proc ota_draw {cell spec} {
-    set spec [dict merge {casc_l 0.5 mirror_l 1 mirror_casc_l 0.5} $spec]
+    set spec [dict merge {pair_l 0.5 tail_w 2 fold_w 3.5 casc_l 0.5 mirror_l 1 mirror_casc_l 0.5} $spec]
     if {![dict exists $spec mirror_casc_w]} { dict set spec mirror_casc_w [dict get $spec mirror_w] }
     dict with spec {}
     file mkdir build/layout
@@ -150,24 +150,24 @@ proc ota_draw {cell spec} {
     set y [expr {$rail + 0.6}]
     set tail_bars {}
     for {set r 0} {$r < $tail_rows} {incr r} {
-        set yc [expr {$y + 1.0}]
+        set yc [expr {$y + $tail_w / 2.0}]
         set side [expr {$r % 2 ? "bottom" : "top"}]
-        device tail$r nfet_01v8 2 2 $tail_nf $tail_xc $yc [expr {$side eq "top"}] [expr {$side eq "bottom"}]
+        device tail$r nfet_01v8 $tail_w 2 $tail_nf $tail_xc $yc [expr {$side eq "top"}] [expr {$side eq "bottom"}]
         set sources {}
         set drains {}
         for {set i 0} {$i <= $tail_nf} {incr i} {
             lappend [expr {$i % 2 ? "drains" : "sources"}] [strip $tail_xc 2 $tail_nf $i]
         }
         if {$r == 0} {
-            foreach xs $sources { vline metal1 $xs [expr {$rail - 0.1}] [expr {$yc - 1.0}] 0.23 }
+            foreach xs $sources { vline metal1 $xs [expr {$rail - 0.1}] [expr {$yc - $tail_w / 2.0}] 0.23 }
             track $yc [concat $drains $x(tail)]
             set level(tail_bottom) $yc
         } else {
             track [expr {$yc + 0.3}] [concat $drains $x(tail)]
             track [expr {$yc - 0.3}] [concat $sources $ring_left]
         }
-        lappend tail_bars [pads nfet $yc 2 $side]
-        set y [expr {$yc + 1.0 + ($side eq "top" && $r + 1 < $tail_rows ? 1.2 : 0.6)}]
+        lappend tail_bars [pads nfet $yc $tail_w $side]
+        set y [expr {$yc + $tail_w / 2.0 + ($side eq "top" && $r + 1 < $tail_rows ? 1.2 : 0.6)}]
     }
     set gate_right [expr {[gate $tail_xc 2 $tail_nf [expr {$tail_nf - 1}]] + 0.98}]
     for {set r 0} {$r < $tail_rows} {incr r 2} {
@@ -199,17 +199,17 @@ proc ota_draw {cell spec} {
             set unit [lindex $pattern $k]
             set a_side [expr {$row ? "top" : "bottom"}]
             set side [expr {$unit eq "A" ? $a_side : ($a_side eq "top" ? "bottom" : "top")}]
-            device pair${row}_$k nfet_01v8_lvt $pair_w 0.5 1 $xc $yc \
+            device pair${row}_$k nfet_01v8_lvt $pair_w $pair_l 1 $xc $yc \
                 [expr {$side eq "top"}] [expr {$side eq "bottom"}]
             switch $unit {
                 A {
-                    lappend f1 [strip $xc 0.5 1 0]
-                    lappend tail [strip $xc 0.5 1 1]
+                    lappend f1 [strip $xc $pair_l 1 0]
+                    lappend tail [strip $xc $pair_l 1 1]
                     lappend a_right [expr {$xc + 0.23}]
                 }
                 B {
-                    lappend f2 [strip $xc 0.5 1 0]
-                    lappend tail [strip $xc 0.5 1 1]
+                    lappend f2 [strip $xc $pair_l 1 0]
+                    lappend tail [strip $xc $pair_l 1 1]
                     lappend b_pads $xc
                 }
                 D { if {$row == 0} { lappend dummies $xc } }
@@ -348,9 +348,9 @@ proc ota_draw {cell spec} {
     set y [expr {$casc_y + $casc_w / 2.0 + ($rows == 2 ? 1.0 : 1.4)}]
     set vbp_spans {}
     for {set r 0} {$r < $rows} {incr r} {
-        set yc [expr {$y + 1.75}]
+        set yc [expr {$y + $fold_w / 2.0}]
         set side [expr {$r == $rows - 1 ? "bottom" : "top"}]
-        device fold$r pfet_01v8 3.5 1 $fold_nf $fold_xc $yc [expr {$side eq "top"}] [expr {$side eq "bottom"}]
+        device fold$r pfet_01v8 $fold_w 1 $fold_nf $fold_xc $yc [expr {$side eq "top"}] [expr {$side eq "bottom"}]
         set f1 {}
         set f2 {}
         set sources {}
@@ -363,8 +363,8 @@ proc ota_draw {cell spec} {
             }
         }
         if {$r == $rows - 1} {
-            set rail_bottom [expr {$yc + 1.75 + 0.6}]
-            foreach xs $sources { vline metal1 $xs [expr {$yc + 1.75}] [expr {$rail_bottom + 0.1}] 0.23 }
+            set rail_bottom [expr {$yc + $fold_w / 2.0 + 0.6}]
+            foreach xs $sources { vline metal1 $xs [expr {$yc + $fold_w / 2.0}] [expr {$rail_bottom + 0.1}] 0.23 }
             set level(fold_f1) [expr {$yc + 1.0}]
             set level(fold_f2) [expr {$yc - 1.0}]
             track $level(fold_f1) [concat $f1 $x(f1)]
@@ -374,8 +374,8 @@ proc ota_draw {cell spec} {
             track $yc [concat $f2 $x(f2)]
             track [expr {$yc - 1.0}] [concat $sources $ring_left]
         }
-        lappend vbp_spans [pads pfet $yc 3.5 $side]
-        set y [expr {$yc + 1.75 + 1.2}]
+        lappend vbp_spans [pads pfet $yc $fold_w $side]
+        set y [expr {$yc + $fold_w / 2.0 + 1.2}]
     }
     set span [lindex $vbp_spans end]
     if {$rows == 2} { set span [list [lindex $vbp_spans 0 0] [lindex $span 1]] }

@@ -1,15 +1,18 @@
 source layout/ota.tcl
 
-# The pair's single 4 um finger is split into 2 um units for the common centroid. In the
-# schematic the split moves the gain by under 0.1 dB and the margin by 0.1 degree.
+# The pair's single 3.6 um finger is split into 1.8 um units for the common centroid.
 ota_draw ota2 {
-    pair_w 2
+    pair_w 1.8
+    pair_l 0.65
     pair_rows {{D B A D} {D A B D}}
     tail_nf 2
     tail_rows 2
     fold_rows {{A B B A}}
     casc_w 4
     casc_nf 1
-    mirror_w 2
+    casc_l 0.25
+    mirror_w 1
+    mirror_l 0.5
+    mirror_casc_w 2
 }
 quit -noprompt

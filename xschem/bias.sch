@@ -7,21 +7,21 @@ E {}
 C {iopin.sym} -400 0 0 1 {name=p1 lab=avdd}
 C {iopin.sym} -400 880 0 1 {name=p2 lab=avss}
 C {ipin.sym} -400 330 0 0 {name=p3 lab=en}
-C {opin.sym} 4020 640 0 0 {name=p4 lab=vbn}
-C {opin.sym} 4020 700 0 0 {name=p5 lab=vcn}
-C {opin.sym} 4020 260 0 0 {name=p6 lab=vcp}
-C {opin.sym} 4020 200 0 0 {name=p7 lab=vbp}
+C {opin.sym} 4320 640 0 0 {name=p4 lab=vbn}
+C {opin.sym} 4320 700 0 0 {name=p5 lab=vcn}
+C {opin.sym} 4320 260 0 0 {name=p6 lab=vcp}
+C {opin.sym} 4320 200 0 0 {name=p7 lab=vbp}
 C {sky130_fd_pr/pfet_01v8.sym} -20 100 0 0 {name=MIP1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} -20 240 0 0 {name=MIP2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 420 0 0 {name=MIN2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} -20 560 0 0 {name=MIN1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 100 0 0 {name=MP1 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2600 220 0 0 {name=MS1 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 360 0 0 {name=MN1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2600 360 0 0 {name=MN5 L=1 W=16 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 2240 100 0 0 {name=MP2 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 2280 360 0 1 {name=MN2 L=2 W=8 nf=4 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2260 500 0 0 {name=R1 W=0.35 L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1}
-C {sky130_fd_pr/res_high_po_0p35.sym} 2260 640 0 0 {name=R2 W=0.35 L=8.5 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/nfet_01v8.sym} 2280 360 0 1 {name=MN2 L=1 W=64 nf=16 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2260 500 0 0 {name=R1 W=0.35 L=4.6 model=res_high_po_0p35 spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2260 640 0 0 {name=R2 W=0.35 L=4.6 model=res_high_po_0p35 spiceprefix=X mult=1}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 780 0 0 {name=MS2 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 100 0 1 {name=MP3 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1920 220 0 1 {name=MS3 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
@@ -29,10 +29,13 @@ C {sky130_fd_pr/nfet_01v8.sym} 1920 360 0 1 {name=MN3 L=2.5 W=0.5 nf=1 mult=1 ad
 C {sky130_fd_pr/pfet_01v8.sym} 2960 100 0 0 {name=MP4 L=1 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 360 0 0 {name=MN4 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 2960 480 0 0 {name=MS4 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3720 100 0 0 {name=MPD1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/pfet_01v8.sym} 3380 100 0 0 {name=MPD2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 780 0 0 {name=MND1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {sky130_fd_pr/nfet_01v8.sym} 3720 780 0 0 {name=MND2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 100 0 0 {name=MP5 L=1 W=3.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3140 220 0 0 {name=MS5 L=0.15 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3140 360 0 0 {name=MN1 L=2 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 4020 100 0 0 {name=MPD1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 3680 100 0 0 {name=MPD2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 3680 780 0 0 {name=MND1 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 4020 780 0 0 {name=MND2 L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/pfet_01v8.sym} 1240 100 0 0 {name=MPX L=0.5 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1480 100 2 1 {name=CX model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 1240 400 0 0 {name=MNX1 L=1 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -43,8 +46,8 @@ C {sky130_fd_pr/nfet_01v8.sym} 580 640 0 1 {name=MNI3 L=1 W=0.42 nf=1 mult=1 ad=
 C {sky130_fd_pr/nfet_01v8.sym} 920 400 0 1 {name=MNJ1 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 520 0 1 {name=MNJ2 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {sky130_fd_pr/nfet_01v8.sym} 920 640 0 1 {name=MNJ3 L=0.5 W=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-N -400 0 3740 0 {lab=avdd}
-N -400 880 3740 880 {lab=avss}
+N -400 0 4040 0 {lab=avdd}
+N -400 880 4040 880 {lab=avss}
 N 0 0 0 70 {lab=avdd}
 N 0 130 0 170 {lab=ip}
 N 0 170 0 210 {lab=ip}
@@ -151,12 +154,11 @@ N 2260 780 2300 780 {lab=avss}
 N 2620 0 2620 70 {lab=avdd}
 N 2620 130 2620 160 {lab=p1}
 N 2620 160 2620 190 {lab=p1}
-N 2620 250 2620 290 {lab=vbn}
-N 2620 290 2620 330 {lab=vbn}
-N 2300 360 2580 360 {lab=vbn}
-N 2540 360 2540 290 {lab=vbn}
-N 2540 290 2620 290 {lab=vbn}
-N 2620 290 2900 290 {lab=vbn}
+N 2620 250 2620 290 {lab=va}
+N 2620 290 2620 330 {lab=va}
+N 2300 360 2580 360 {lab=va}
+N 2540 360 2540 290 {lab=va}
+N 2540 290 2620 290 {lab=va}
 N 2900 290 2900 360 {lab=vbn}
 N 2900 360 2940 360 {lab=vbn}
 N 2540 220 2580 220 {lab=en_b}
@@ -177,26 +179,26 @@ N 2900 480 2940 480 {lab=en}
 N 2980 100 3020 100 {lab=avdd}
 N 2980 360 3020 360 {lab=avss}
 N 2980 480 3020 480 {lab=avss}
-N 3400 0 3400 70 {lab=avdd}
-N 3740 0 3740 70 {lab=avdd}
-N 3400 130 3400 260 {lab=vcp}
-N 3400 260 4020 260 {lab=vcp}
-N 3740 130 3740 200 {lab=vbp}
-N 3740 200 4020 200 {lab=vbp}
-N 3400 750 3400 640 {lab=vbn}
-N 3400 640 4020 640 {lab=vbn}
-N 3740 750 3740 700 {lab=vcn}
-N 3740 700 4020 700 {lab=vcn}
-N 3400 810 3400 880 {lab=avss}
-N 3740 810 3740 880 {lab=avss}
-N 3320 100 3360 100 {lab=en}
-N 3660 100 3700 100 {lab=en}
-N 3320 780 3360 780 {lab=en_b}
-N 3660 780 3700 780 {lab=en_b}
-N 3400 100 3440 100 {lab=avdd}
-N 3740 100 3780 100 {lab=avdd}
-N 3400 780 3440 780 {lab=avss}
-N 3740 780 3780 780 {lab=avss}
+N 3700 0 3700 70 {lab=avdd}
+N 4040 0 4040 70 {lab=avdd}
+N 3700 130 3700 260 {lab=vcp}
+N 3700 260 4320 260 {lab=vcp}
+N 4040 130 4040 200 {lab=vbp}
+N 4040 200 4320 200 {lab=vbp}
+N 3700 750 3700 640 {lab=vbn}
+N 3700 640 4320 640 {lab=vbn}
+N 4040 750 4040 700 {lab=vcn}
+N 4040 700 4320 700 {lab=vcn}
+N 3700 810 3700 880 {lab=avss}
+N 4040 810 4040 880 {lab=avss}
+N 3620 100 3660 100 {lab=en}
+N 3960 100 4000 100 {lab=en}
+N 3620 780 3660 780 {lab=en_b}
+N 3960 780 4000 780 {lab=en_b}
+N 3700 100 3740 100 {lab=avdd}
+N 4040 100 4080 100 {lab=avdd}
+N 3700 780 3740 780 {lab=avss}
+N 4040 780 4080 780 {lab=avss}
 C {lab_pin.sym} 0 170 0 0 {name=l1 lab=ip}
 C {lab_pin.sym} 120 330 0 1 {name=l2 lab=en_b}
 C {lab_pin.sym} 0 490 0 0 {name=l3 lab=in}
@@ -242,7 +244,8 @@ C {lab_pin.sym} 2200 500 0 0 {name=l42 lab=avss}
 C {lab_pin.sym} 2200 640 0 0 {name=l43 lab=avss}
 C {lab_pin.sym} 2300 780 0 1 {name=l44 lab=avss}
 C {lab_pin.sym} 2620 160 0 0 {name=l45 lab=p1}
-C {lab_wire.sym} 2780 290 0 0 {name=l46 lab=vbn}
+C {lab_wire.sym} 2580 290 0 0 {name=l46 lab=va}
+C {lab_pin.sym} 2900 290 0 0 {name=l65 lab=vbn}
 C {lab_pin.sym} 2540 220 0 0 {name=l47 lab=en_b}
 C {lab_pin.sym} 2660 100 0 1 {name=l48 lab=avdd}
 C {lab_pin.sym} 2660 220 0 1 {name=l49 lab=avdd}
@@ -253,20 +256,20 @@ C {lab_pin.sym} 2900 480 0 0 {name=l53 lab=en}
 C {lab_pin.sym} 3020 100 0 1 {name=l54 lab=avdd}
 C {lab_pin.sym} 3020 360 0 1 {name=l55 lab=avss}
 C {lab_pin.sym} 3020 480 0 1 {name=l56 lab=avss}
-C {lab_pin.sym} 3320 100 0 0 {name=l57 lab=en}
-C {lab_pin.sym} 3660 100 0 0 {name=l58 lab=en}
-C {lab_pin.sym} 3320 780 0 0 {name=l59 lab=en_b}
-C {lab_pin.sym} 3660 780 0 0 {name=l60 lab=en_b}
-C {lab_pin.sym} 3440 100 0 1 {name=l61 lab=avdd}
-C {lab_pin.sym} 3780 100 0 1 {name=l62 lab=avdd}
-C {lab_pin.sym} 3440 780 0 1 {name=l63 lab=avss}
-C {lab_pin.sym} 3780 780 0 1 {name=l64 lab=avss}
+C {lab_pin.sym} 3620 100 0 0 {name=l57 lab=en}
+C {lab_pin.sym} 3960 100 0 0 {name=l58 lab=en}
+C {lab_pin.sym} 3620 780 0 0 {name=l59 lab=en_b}
+C {lab_pin.sym} 3960 780 0 0 {name=l60 lab=en_b}
+C {lab_pin.sym} 3740 100 0 1 {name=l61 lab=avdd}
+C {lab_pin.sym} 4080 100 0 1 {name=l62 lab=avdd}
+C {lab_pin.sym} 3740 780 0 1 {name=l63 lab=avss}
+C {lab_pin.sym} 4080 780 0 1 {name=l64 lab=avss}
 T {ENABLE INVERTER} -60 -70 0 0 0.3 0.3 {}
 T {START-UP} 500 -70 0 0 0.3 0.3 {}
 T {NMOS CASCODE GATE} 1780 -70 0 0 0.3 0.3 {}
 T {CONSTANT-GM CORE} 2220 -70 0 0 0.3 0.3 {}
 T {PMOS CASCODE GATE} 2900 -70 0 0 0.3 0.3 {}
-T {POWER-DOWN CLAMPS} 3320 -70 0 0 0.3 0.3 {}
+T {POWER-DOWN CLAMPS} 3620 -70 0 0 0.3 0.3 {}
 T {x stays high while the bias is off and falls once vbn conducts,
 so the start-up draws nothing afterwards} 500 910 0 0 0.2 0.2 {}
 T {stacked so that power-down leakage
@@ -301,25 +304,52 @@ T {a fifth of the unit W/L leaves the
 sinks one overdrive plus margin} 1870 388 0 1 0.15 0.15 {}
 T {unit PMOS diode, equal to MP1 so
 both branches carry the same current} 2290 128 0 0 0.15 0.15 {}
-T {K = 4} 2230 388 0 1 0.15 0.15 {}
-T {with R2 sets gm of MN1
-to 1/R for K = 4} 2290 530 0 0 0.15 0.15 {}
+T {K = 4, weak
+inversion as MN5} 2230 388 0 1 0.15 0.15 {}
+T {with R2 sets the current to
+n kT ln(4) / qR, 4.3 uA at tt} 2290 530 0 0 0.15 0.15 {}
 T {second half of the gm resistor} 2290 670 0 0 0.15 0.15 {}
 T {a switch at the top would
 starve MP2 of gate drive} 2290 808 0 0 0.15 0.15 {}
 T {unit PMOS, 5 uA} 2650 128 0 0 0.15 0.15 {}
 T {short enable switch, little drop at 5 uA,
 off with MP1 in power-down} 2650 248 0 0 0.15 0.15 {}
-T {unit NMOS, 5 uA} 2650 388 0 0 0.15 0.15 {}
+T {W/L = 16 at the unit current holds the
+pair in weak inversion, so that the current
+goes as kT/qR and not as 1/R^2} 2650 388 0 0 0.15 0.15 {}
 T {a seventh of the unit W/L leaves the
 PMOS sources one overdrive plus margin} 3010 128 0 0 0.15 0.15 {}
 T {unit NMOS, 5 uA into the vcp diode} 3010 388 0 0 0.15 0.15 {}
 T {short enable switch, little drop at 5 uA} 3010 508 0 0 0.15 0.15 {}
 T {small clamp, the line draws
-only leakage in power-down} 3430 128 0 0 0.15 0.15 {}
+only leakage in power-down} 3730 128 0 0 0.15 0.15 {}
 T {small clamp, the line draws
-only leakage in power-down} 3770 128 0 0 0.15 0.15 {}
+only leakage in power-down} 4070 128 0 0 0.15 0.15 {}
 T {small clamp, the line draws
-only leakage in power-down} 3430 808 0 0 0.15 0.15 {}
+only leakage in power-down} 3730 808 0 0 0.15 0.15 {}
 T {small clamp, the line draws
-only leakage in power-down} 3770 808 0 0 0.15 0.15 {}
+only leakage in power-down} 4070 808 0 0 0.15 0.15 {}
+N 3160 0 3160 70 {lab=avdd}
+N 3160 130 3160 160 {lab=p5}
+N 3160 160 3160 190 {lab=p5}
+N 3160 250 3160 290 {lab=vbn}
+N 3160 290 3160 330 {lab=vbn}
+N 3120 360 3080 360 {lab=vbn}
+N 3080 360 3080 290 {lab=vbn}
+N 3080 290 3160 290 {lab=vbn}
+N 3160 390 3160 880 {lab=avss}
+N 3160 100 3200 100 {lab=avdd}
+N 3160 220 3200 220 {lab=avdd}
+N 3160 360 3200 360 {lab=avss}
+C {lab_pin.sym} 3120 100 0 0 {name=l66 lab=vbp}
+C {lab_pin.sym} 3120 220 0 0 {name=l67 lab=en_b}
+C {lab_pin.sym} 3160 160 0 0 {name=l68 lab=p5}
+C {lab_wire.sym} 3120 290 0 0 {name=l69 lab=vbn}
+C {lab_pin.sym} 3200 100 0 1 {name=l70 lab=avdd}
+C {lab_pin.sym} 3200 220 0 1 {name=l71 lab=avdd}
+C {lab_pin.sym} 3200 360 0 1 {name=l72 lab=avss}
+T {NMOS MIRROR GATE} 3080 -70 0 0 0.3 0.3 {}
+T {unit PMOS, 5 uA} 3190 128 0 0 0.15 0.15 {}
+T {short enable switch as MS1} 3190 248 0 0 0.15 0.15 {}
+T {unit NMOS diode, the
+gate of every vbn mirror} 3190 388 0 0 0.15 0.15 {}
