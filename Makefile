@@ -23,7 +23,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky
 .PHONY: layout pictures
 layout: $(LEAVES:%=build/layout/%.gds) build/layout/amp_core.gds $(BLOCKS:%=build/layout/%.gds) \
   build/layout/core.gds
-pictures: doc/amp_core.png
+pictures: doc/core.png
 
 build/layout/ota1.gds build/layout/ota2.gds: layout/ota.tcl
 build/layout/caps1.gds build/layout/caps2.gds: layout/caps.tcl
@@ -40,8 +40,8 @@ build/layout/%.gds: layout/%.tcl
 	$(MAGIC) $< > build/layout/$*.log 2>&1 || { cat build/layout/$*.log; exit 1; }
 	@test -s $@ || { cat build/layout/$*.log; echo "$@ was not written"; exit 1; }
 
-doc/amp_core.png: build/layout/amp_core.gds layout/picture.py
-	python3 layout/picture.py --width 1200 --height 440 $< $@
+doc/core.png: build/layout/core.gds layout/picture.py
+	python3 layout/picture.py --width 1200 --height 520 $< $@
 
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

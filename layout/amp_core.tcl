@@ -17,6 +17,17 @@ open_assembly amp_core $cells
 # lifted until its inn is level with its array's ampin, and its switch sits under it at
 # the bottom edge with a under the riser column left of the amplifier.
 set side 1.5  ;# mux to caps1
+set clear 3.0 ;# switch to the amplifier above it
+
+# Height of an amplifier's origin with its inn level with the array's ampin, or higher by
+# raise(n) where that would bring it within clear of its switch.
+proc lift {n caps amp switch} {
+    global size bounds clear raise
+    set level [expr {[centre $caps ampin 1] - [centre $amp inn 1]}]
+    set floor [expr {[lindex $size($switch) 1] + $clear - [lindex $bounds($amp) 1]}]
+    set raise($n) [expr {max(0.0, $floor - $level)}]
+    return [expr {$level + $raise($n)}]
+}
 set gap 2.4   ;# either side of an amplifier
 set band 4.5  ;# supply and bias band over the top
 
@@ -24,13 +35,13 @@ place xmux mux 0 0
 set x [expr {[lindex $size(mux) 0] + $side}]
 place xcaps1 caps1 $x 0
 set x [expr {$x + [lindex $size(caps1) 0] + $gap}]
-place xamp1 ota1 $x [expr {[centre caps1 ampin 1] - [centre ota1 inn 1]}]
+place xamp1 ota1 $x [lift 1 caps1 ota1 tgate]
 set column(1) [expr {$x - 0.6}]
 place xsfb1 tgate [expr {$column(1) - [centre tgate a 0]}] 0
 set x [expr {$x + [lindex $size(ota1) 0] + $gap}]
 place xcaps2 caps2 $x 0
 set x [expr {$x + [lindex $size(caps2) 0] + $gap}]
-place xamp2 ota2 $x [expr {[centre caps2 ampin 1] - [centre ota2 inn 1]}]
+place xamp2 ota2 $x [lift 2 caps2 ota2 tgate_small]
 set column(2) [expr {$x - 0.6}]
 place xsfb2 tgate_small [expr {$column(2) - [centre tgate_small a 0]}] 0
 set width [expr {$x + [lindex $size(ota2) 0] + $gap}]
@@ -57,13 +68,15 @@ foreach inst {xmux xamp1 xamp2} {
 # riser column and down to the switch, out in metal3 under the amplifier to the column on
 # its right. The switch gets avdd from a strap in that gap, the amplifier's avss rail
 # reaches the array's tap ring and the bottom rail.
-proc stage {caps amp switch column} {
+proc stage {caps amp switch column raise} {
     global top trunk bus
 
     # AMPIN
+    # A raised amplifier takes ampin from the array's level up the riser column.
     set y [py $amp inn]
+    set from [expr {$y - $raise}]
     set landing [expr {[y2 $switch a] + 0.6}]
-    wire metal4 0.6 [px $caps ampin] $y $column $y
+    wire metal4 0.6 [px $caps ampin] $from $column $from
     stack $column $y 2 4
     wire metal2 0.32 $column $y [px $amp inn] $y
     wire metal4 0.4 $column $y $column $landing
@@ -74,7 +87,7 @@ proc stage {caps amp switch column} {
     # The array's outer dummies carry out, so an avss line in metal4 runs between them and
     # the ampin riser, tied to the avss bridge at the amplifier's rail.
     set x [expr {[x2 $caps avss] + 0.6}]
-    wire metal4 0.4 $x [expr {$landing - 0.3}] $x [expr {[py $amp inn] - 0.9}]
+    wire metal4 0.4 $x [expr {$landing - 0.3}] $x [expr {$from - 0.9}]
     stack $x [y2 $amp avss] 1 4
 
     # OUT
@@ -122,8 +135,8 @@ proc stage {caps amp switch column} {
     return $right
 }
 
-set right(1) [stage xcaps1 xamp1 xsfb1 $column(1)]
-set right(2) [stage xcaps2 xamp2 xsfb2 $column(2)]
+set right(1) [stage xcaps1 xamp1 xsfb1 $column(1) $raise(1)]
+set right(2) [stage xcaps2 xamp2 xsfb2 $column(2) $raise(2)]
 
 # CAP
 set riser [expr {[x2 xmux cap] + 0.6}]
@@ -148,7 +161,7 @@ set y [expr {[py xcaps2 in] + 1.0}]
 tag out1 metal3 [expr {$right(1) - 0.2}] $y [expr {$right(1) + 0.2}] [expr {$y + 0.4}]
 foreach n {1 2} {
     set x [expr {([x2 xcaps$n ampin] + $column($n)) / 2}]
-    set y [py xamp$n inn]
+    set y [expr {[py xamp$n inn] - $raise($n)}]
     tag ampin$n metal4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
 
