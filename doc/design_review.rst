@@ -220,5 +220,6 @@ Findings of the whole-macro review
        current to about 252 uA, over the 250 uA that the specification sets at typical.
      - datasheet maximum over 250 uA
      - The datasheet gives the typical figure and the maximum over the four corners and the
-       crossings, from a named run.
+       crossings, from a named run. The bias core now runs in weak inversion, so its current
+       follows about 1/R, and the maximum is 233 uA at ff_hot (229 uA at ss_hot_rc_low).
      - ``active`` at the four corners and the ``active_current`` row of the crossing run

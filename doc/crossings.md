@@ -20,37 +20,43 @@ run at the first five.
 
 ## Results
 
-From the run of the final commit of the drawn core. amp_core, and the leaves in the cell
-benches, are simulated from their extracted layouts; bias, latch and drivers from their
-schematics. Each figure is the worst at that crossing (the smaller margin, gain or gap, the
-larger time or resistance, both vth sources in the loop benches, both levels of `decide` and
-all three levels of the mux).
+From `signoff run crossings/crossings.toml` on the commit that drew the whole core. Every block
+bench simulates the drawn cells from their extractions (`core` in `decide` and `active`; the
+bias, the latch, the drivers and `amp_core` in the block benches). Each figure is the worst at
+that crossing (the smaller margin, gain or gap, the larger time, current or resistance, both vth
+sources in the loop benches, both levels of `decide` and all three levels of the mux).
 
 | Row (limit) | ss_cold | ss_cold_rc_low | ss_hot_rc_low | ff_hot_low_vdd | ff_hot_rc_high | sf_cold | fs_cold |
 |---|---|---|---|---|---|---|---|
-| bias_startup, ns (at most 500) | 375.9 | 335.9 | 383.2 | 372.1 | 390.6 | | |
+| bias_startup, ns (at most 500) | 313.4 | 220.9 | 255.3 | 215.5 | 286.3 | | |
 | bias_ramp_startup (0.98 to 1.02) | 1.000 | 1.000 | 1.000 | 1.000 | 1.000 | | |
-| amp1_stability, deg (at least 60) | 84.8 | 83.8 | 79.6 | 79.2 | 84.4 | | |
-| amp2_stability, deg (at least 60) | 81.5 | 72.4 | 75.8 | 77.8 | 82.7 | | |
-| break_before_make, ns (at least 1) | 3.12 | 3.12 | 3.41 | 2.31 | 1.64 | 3.13 | 2.45 |
-| latch_regeneration, ns (at most 25) | 3.57 | 3.75 | 2.87 | 2.13 | 1.61 | 3.37 | 2.71 |
+| amp1_stability, deg (at least 60) | 93.5 | 95.6 | 82.9 | 73.8 | 74.8 | | |
+| amp2_stability, deg (at least 60) | 83.9 | 76.1 | 77.6 | 81.0 | 86.5 | | |
+| break_before_make, ns (at least 1) | 3.31 | 3.31 | 2.97 | 2.42 | 1.68 | 3.27 | 2.58 |
+| latch_regeneration, ns (at most 25) | 5.55 | 5.47 | 3.96 | 2.89 | 2.23 | 4.32 | 4.45 |
 | sequencer_wrapper, errors (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
 | decision, wrong (0) | 0 | 0 | 0 | 0 | 0 | 0 | 0 |
-| amp_core_gain (at least 50) | 50.6 | 57.8 | 57.2 | 57.6 | 52.5 | | |
-| ota1_gain, dB (at least 60) | 67.8 | 68.4 | 63.9 | 65.0 | 68.3 | | |
-| ota2_margin, deg (at least 60) | 67.2 | 60.2 | 64.8 | 70.6 | 79.1 | | |
+| active_current, uA (at most 250) | 116.9 | 157.2 | 229.2 | 220.0 | 175.2 | 129.4 | 131.2 |
+| amp_core_gain (at least 50) | 56.5 | 59.6 | 58.2 | 58.6 | 58.3 | | |
+| ota1_gain, dB (at least 60) | 73.4 | 73.1 | 68.5 | 68.6 | 73.7 | | |
+| ota2_margin, deg (at least 60) | 71.4 | 65.7 | 70.9 | 77.2 | 84.2 | | |
 | sfb1_resistance, Ohm (at most 15000) | 12730 | 12730 | 7247 | 3425 | 1410 | 8269 | 5627 |
 | sfb2_resistance, Ohm (at most 31000) | 26040 | 26040 | 16170 | 7549 | 3371 | 14040 | 11670 |
 | mux_resistance, Ohm (at most 2500) | 2118 | 2118 | 1213 | 665 | 491 | 1726 | 931 |
 | caps1_ratio (7.84 to 8.16) | 7.994 | 7.992 | 7.992 | 7.992 | 7.994 | | |
 | caps2_ratio (7.84 to 8.16) | 7.973 | 7.963 | 7.963 | 7.963 | 7.973 | | |
 
-Every row is met at every crossing. The smallest margins are the cell bench of AMP2 at
-ss_cold_rc_low (60.2 degrees) and the core's gain at ss_cold (50.6). The cell bench of AMP2 holds
-out1 through 1 kOhm from an ideal source, while the reset loop inside amp_core, with AMP1 driving
-out1, keeps 72.4 degrees at the same crossing.
+Every row is met at every crossing. The active current is the project's aim for the maximum,
+not a row of the specification, which holds 250 uA at tt. Its largest figure over the crossings is
+229 uA at ss_hot_rc_low, and over the four CI corners 233 uA at ff_hot. The thinnest block rows are
+now the cell bench of AMP2 at ss_cold_rc_low (65.7 degrees) and the core's gain at ss_cold (56.5).
 
 ## Earlier runs
+
+- The run with the drawn core before the bias and amplifiers were resized read 60.2 degrees for
+  AMP2's cell bench at ss_cold_rc_low, 50.6 for the core's gain at ss_cold and 252 uA of active
+  current at ss_hot_rc_low. The note on the core's gain and AMP2's margin in `doc/failures`
+  gives the change.
 
 - The first run, on the schematic before any layout, met every block row at every crossing. It
   had no cell benches yet.

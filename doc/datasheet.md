@@ -7,11 +7,11 @@ power-management chip, built from the kit's 1.8 V MOS devices, `cap_mim_m3_1` an
 `res_high_po`, with its phase sequencer inside. It powers down to leakage and wakes up to a valid
 decision on a fixed schedule of 0.87 us.
 
-- Input-referred offset within 0.61 mV (|mean| + 3 sigma) over process, supply and temperature,
+- Input-referred offset within 0.85 mV (|mean| + 3 sigma) over process, supply and temperature,
   without trim
 - 5 MHz decision rate from a 20 MHz clock, 4 mV overdrive resolved after a 200 mV step
 - Input and threshold anywhere from 0.3 to 1.3 V
-- 150 uA from avdd while deciding, 3.2 nA in power-down at 1.98 V and 125 C
+- 162 uA from avdd while deciding, 5.5 nA in power-down at 1.98 V and 125 C
 - Supplies 1.62 to 1.98 V, -40 to 125 C
 
 ## Block diagram
@@ -30,7 +30,7 @@ In reset both amplifiers sit in unity feedback and `cap` follows `vth`, so Cin1 
 minus AMP1's input level, offset included. AMP1 is released first (res1). AMP2 stays in reset
 for another 25 ns and stores the step that AMP1's release leaves on out1, so neither AMP1's
 offset nor its switch charge reaches the latch. After AMP2's release (res2), `cap` changes from
-`vth` to `vin`, and out2 rises by about 59 times `vin - vth` within the 50 ns of compare. The
+`vth` to `vin`, and out2 rises by about 61 times `vin - vth` within the 50 ns of compare. The
 StrongARM latch compares out2 with a filtered copy of `vamp`, and the sequencer registers its
 decision as `dout`.
 
@@ -84,40 +84,69 @@ Each decision cycle has eight half-slots of 25 ns, counted from a rising clk4 ed
 
 Over the four corners of the sign-off run unless stated: tt (1.8 V, 27 C), ss_cold (1.62 V,
 -40 C, resistors and capacitors high), ss_hot (1.62 V, 125 C, high) and ff_hot (1.98 V, 125 C,
-low). The amplifier core (`amp_core`: the mux, both amplifiers, their switches and capacitor
-arrays and the wires between them) is simulated from its extracted layout, capacitance only. The
-bias generator, the latch, the switch drivers and the sequencer's bridges are simulated from
-their schematics with estimated wire loads. The last column names the source of each figure.
+low). The analog core (`core`: the bias generator, the amplifier core, the latch, the switch
+drivers and the wires between them) is simulated from its extracted layout, capacitance only,
+and the sequencer runs as RTL with its bridges. The last column names the bench of each figure.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Source |
 |---|---|---|---|---|---|---|
-| Offset, \|mean\| + 3 sigma | 30 mismatch samples at each corner, vth = 0.8 V | | 0.45 | 0.61 | mV | `offset`, extracted core |
-| Offset, mean | 30 samples at each corner | -0.06 | 0.06 | 0.22 | mV | `offset`, extracted core |
+| Offset, \|mean\| + 3 sigma | 30 mismatch samples at each corner, vth = 0.8 V | | 0.66 | 0.85 | mV | `offset`, extracted core |
+| Offset, mean | 30 samples at each corner | -0.01 | 0.08 | 0.28 | mV | `offset`, extracted core |
 | Decisions at 4 mV overdrive | after an opposite 200 mV step, inputs at 0.3 and 1.3 V | | all correct | | | `decide`, extracted core |
 | Decisions with vin moving between the resets | vin steps in half-slot 3 | | all correct | | | `decide_late`, extracted core |
-| Gain from the input to the latch | end of compare | 55.5 | 59.0 | 60.3 | V/V | `model`, block runs on the extracted core |
-| Input-referred noise | estimate from `.noise` and the sampled kT/C | 132 | 149 | 180 | uV rms | `noise`, model with block runs on the extracted core |
+| Gain from the input to the latch | end of compare | 60.4 | 61.1 | 61.1 | V/V | `model`, block runs on the extracted core |
+| Input-referred noise | estimate from `.noise`, the sampled kT/C and the latch's S-curve | 102 | 122 | 151 | uV rms | `noise`, model with block runs on the extracted core |
 | Wake-up time | pd falling to the first valid, correct decision at 4 mV | | 0.868 | 0.868 | us | `wake`, extracted core |
-| Active current, avdd | deciding at 5 MHz, vin alternating 20 mV about vth | 105 | 150 | 227 | uA | `active`, extracted core |
-| Active current, dvdd | same run | 2.5 | 3.0 | 6.9 | uA | `active`, extracted core |
-| Power-down current, avdd | after four decisions, clk4 running or stopped, the larger | 2.0 | 2.3 | 3.2 | nA | `pd`, extracted core |
-| Power-down current, dvdd | same run | 0.06 | 3.1 | 2686 | nA | `pd`, extracted core |
-| Bias start-up | en rising to the bias within 1 % and both amplifiers settled | | 360 | 419 | ns | `startup`, extracted amplifier cells |
-| Latch regeneration | clock to q within 0.5 mV of the trip point | | 2.0 | 3.6 | ns | `latch_check`, schematic |
-| Break-before-make, track and cmp | driver gates loaded by the core | 1.64 | 2.12 | | ns | `drivers_check`, schematic |
-| Reset-loop phase margin, AMP1 | bench and stiff vth source, the smaller | 80.6 | 81.6 | | deg | `amp1_loop`, extracted core |
-| Reset-loop phase margin, AMP2 | bench and stiff vth source, the smaller | 78.3 | 80.3 | | deg | `amp2_loop`, extracted core |
+| Active current, avdd | deciding at 5 MHz, vin alternating 20 mV about vth | 117 | 162 | 233 | uA | `active`, extracted core |
+| Active current, dvdd | same run | 4.6 | 5.3 | 6.6 | uA | `active`, extracted core |
+| Power-down current, avdd | after four decisions, clk4 running or stopped, the larger | 2.9 | 2.9 | 5.5 | nA | `pd`, extracted core |
+| Power-down current, dvdd | same run | 0.06 | 0.07 | 5.4 | nA | `pd`, extracted core |
+| Bias start-up | en rising to the bias within 1 % and both amplifiers settled | 170 | 269 | 313 | ns | `startup`, extracted cells |
+| Latch regeneration | clock to q within 0.5 mV of the trip point | | 2.8 | 5.5 | ns | `latch_check`, extracted latch |
+| Break-before-make, track and cmp | driver gates loaded by the core | 1.68 | 2.10 | | ns | `drivers_check`, extracted cells |
+| Reset-loop phase margin, AMP1 | bench and stiff vth source, the smaller | 69.5 | 73.3 | | deg | `amp1_loop`, extracted amp_core |
+| Reset-loop phase margin, AMP2 | bench and stiff vth source, the smaller | 83.1 | 83.3 | | deg | `amp2_loop`, extracted amp_core |
 
 The power-down current on dvdd is the leakage of the switch drivers, which hold the reset and
-track switches closed in power-down. It is largest at ff_hot. The active and power-down currents
-at ss_cold, ss_hot and ff_hot, and at tt for power-down, come from `signoff sim` runs of the
-same benches at those corners; the sign-off rows hold the active current at tt and the power-down
-current at ff_hot.
+track switches closed in power-down on HVT PMOS. It is largest at ff_hot. The behavioural
+sequencer draws nothing in these runs, so its own leakage is not in the figure. The active and
+power-down currents at every corner come from
+`signoff sim signoff/iguzero.toml active pd --corner tt,ss_cold,ss_hot,ff_hot` on the same commit;
+the sign-off rows hold the active current at tt and the power-down current at ff_hot.
+
+### Supply current over the corners
+
+The active avdd current while deciding at 5 MHz, from the `active` bench with the extracted core.
+The four corners come from the run named above and the crossings from
+`signoff run crossings/crossings.toml` (`make crossings`) on the same commit.
+
+| Corner | Process | Supply | Temperature | Resistors and capacitors | avdd (uA) |
+|---|---|---|---|---|---|
+| tt | tt | 1.8 V | 27 C | typical | 162.2 |
+| ss_cold | ss | 1.62 V | -40 C | high | 116.9 |
+| ss_hot | ss | 1.62 V | 125 C | high | 173.5 |
+| ff_hot | ff | 1.98 V | 125 C | low | 233.5 |
+| ss_cold_rc_low | ss | 1.62 V | -40 C | low | 157.2 |
+| ss_hot_rc_low | ss | 1.62 V | 125 C | low | 229.2 |
+| ff_hot_low_vdd | ff | 1.62 V | 125 C | low | 220.0 |
+| ff_hot_rc_high | ff | 1.98 V | 125 C | high | 175.2 |
+| sf_cold | sf | 1.62 V | -40 C | typical | 129.4 |
+| fs_cold | fs | 1.62 V | -40 C | typical | 131.2 |
+
+The typical figure is 162 uA and the maximum 233 uA, at ff_hot. The bias core runs in weak
+inversion, so its current follows about 1/R of the res_high_po and the low-resistor corners draw
+the most.
 
 The model of the decision threshold (`doc/model.md`) follows the transistor threshold to within
-0.025 mV at every corner and to within 0.015 mV on each of 10 mismatch samples at tt.
+0.013 mV at every corner and to within 0.014 mV on each of 10 mismatch samples at tt.
 
 ## Typical characteristics
+
+The four plots below come from the long records of commit 52dbbaf (`doc/records.md`), made
+before the bias generator, the latch and the switch drivers were drawn and before the bias and
+both amplifiers were resized. They have not been rerun on the drawn core, so their figures differ
+from the table above, which is the current sign-off run (the offset histogram read 0.49 mV of
+|mean| + 3 sigma at tt then, against 0.66 mV on 30 samples now).
 
 ![S-curves](scurve.png)
 
@@ -141,12 +170,15 @@ with the extracted core.
 
 ## Layout
 
-![amp_core](amp_core.png)
+![core](core.png)
 
-The amplifier core is drawn: `amp_core`, 179.4 x 66.2 um, with the input mux, both capacitor
-arrays (5 x 5 common-centroid units), both amplifiers and their feedback switches. It has zero DRC
-errors in the kit's KLayout deck and in Magic's full rules and matches its netlist in LVS. The bias
-generator, the latch and the switch drivers are schematics, and the sequencer is placed and routed
-by the kit's stock OpenROAD flow on sky130hd (0 routing violations, worst setup slack 1.68 ns and
-worst hold slack 0.17 ns at the slow and fast corners with a 5 % derate). Their layouts are not
-assembled with the core into one macro yet.
+The analog core is drawn: `core`, 234.4 x 101.4 um, with the bias generator on the left, the
+amplifier core (`amp_core`: the input mux, both capacitor arrays of 5 x 5 common-centroid units,
+both amplifiers and their feedback switches) in the middle, the latch on the right, and the switch
+drivers below a shielded channel of switch-gate lines, in a deep n-well of their own. Every cell
+has zero DRC errors in the kit's KLayout deck and in Magic's full rules and matches its netlist in
+LVS. The analog ports (`vin`, `vth`, `vamp`, `avdd`, `avss`) leave at the top edge, the digital
+ones at the bottom. The sequencer is placed and routed by the kit's stock OpenROAD flow on sky130hd
+(0 routing violations, worst setup slack 1.68 ns and worst hold slack 0.17 ns at the slow and fast
+corners with a 5 % derate). The two are not yet assembled into one macro with its GDS and LEF.
+Substrate resistance is not extracted.

@@ -16,6 +16,8 @@ switch drivers are schematics, and the sequencer is its RTL through d_cosim. Mis
 take signoff's fixed seeds (sample N runs with seed N), so a rerun draws the same samples.
 
 The records below come from commit 52dbbaf, with the netlists, layouts and RTL built from it.
+They were not rerun after the whole core was drawn and the bias and both amplifiers were resized,
+so they describe that earlier circuit, not the one that the sign-off rows now judge.
 
 | Run | Command (`signoff sim signoff/iguzero.toml ...`) | Corners | Samples | Wall time | Exit status |
 |---|---|---|---|---|---|
