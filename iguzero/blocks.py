@@ -2,14 +2,13 @@
 
 import math
 import os
-import re
 from pathlib import Path
 
 from iguzero.circuit import circuit_text, environment, project_text
 from iguzero.rig import (CORE, CORE_CELL, LATCH_PROBE, NETS, NODES, core_rig, node,
                          resistor_vectors, schedule_text, sequencer_schedule, sequencer_stand_in,
                          subckt_lines)
-from iguzero.search import SearchError, NgspiceRun, bisect_threshold, run_batch
+from iguzero.search import SearchError, NgspiceRun, bisect_threshold, read_results, run_batch
 from model.threshold import Blocks
 
 LEVEL = 0.8              # V, vin and vth
@@ -57,8 +56,6 @@ vclk clk_src 0 0
 vpd pd_src 0 0
 xbench avdd dvdd vin_src level clk_src pd_src vin vth vamp clk4 pd dout valid harness
 """
-
-RESULT = re.compile(r"^(\w+) = (\S+)$")
 
 
 class Rig:
@@ -289,28 +286,6 @@ def small_signal_script(resistors, noise_runs=True):
 def small_signal_phases():
     return {"en": 1, "res1": "reset", "res2": "reset", "track": "reset", "cmp": "compare",
             "latch": 0}
-
-
-def read_results(text, names):
-    """Named figures printed by a run; each must be present once and be a finite number."""
-    found = {}
-    for line in text.splitlines():
-        match = RESULT.match(line.strip())
-        if not match or match.group(1) not in names:
-            continue
-        if match.group(1) in found:
-            raise SearchError(f"{match.group(1)} is printed twice")
-        try:
-            value = float(match.group(2))
-        except ValueError:
-            raise SearchError(f"cannot read '{line.strip()}'") from None
-        if not math.isfinite(value):
-            raise SearchError(f"'{line.strip()}' is not a finite number")
-        found[match.group(1)] = value
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SearchError(f"the run printed no {', '.join(missing)}")
-    return found
 
 
 def read_spectrum(path):

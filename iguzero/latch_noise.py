@@ -6,7 +6,8 @@ from pathlib import Path
 
 import numpy as np
 
-from iguzero.search import SearchError, run_batch
+from iguzero.loop import LoopError, logical_lines
+from iguzero.search import SearchError, read_results, run_batch
 
 # SURROUNDINGS
 # out2 is AMP2's closed-loop output in compare (as in the latch_check bench), vamp is the
@@ -111,25 +112,16 @@ SPAN_SHARE = 0.1      # the lowest and highest tenth of decisions by overdrive
 MOSTLY = 0.9
 SEED = 1
 
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-PRINTED = re.compile(rf"^(\w+)\s*=\s*({NUMBER})\s*$")
-
 
 # NETLIST
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line.rstrip())
-    return lines
-
-
 def held_latch(netlist, ohm=HOLD_OHM):
     """The latch subcircuit renamed latch_held, with out_p and out_m tied to avdd by ohm."""
     body, inside = [], False
-    for line in logical_lines(netlist):
+    try:
+        lines = logical_lines(netlist)
+    except LoopError as error:
+        raise SearchError(str(error)) from None
+    for line in lines:
         words = line.split()
         keyword = words[0].lower() if words else ""
         if not inside:
@@ -161,21 +153,6 @@ def held_latch(netlist, ohm=HOLD_OHM):
 
 
 # READING RESULTS
-def read_figures(text, names):
-    """'name = number' lines printed by a run; each name once."""
-    found = {}
-    for line in text.splitlines():
-        match = PRINTED.match(line.strip())
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise SearchError(f"{match.group(1)} was printed twice")
-            found[match.group(1)] = float(match.group(2))
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise SearchError(f"the run printed no {', '.join(missing)}")
-    return found
-
-
 def read_columns(text, columns, source="a result file"):
     """Rows of exactly columns numbers; any other non-blank line fails."""
     rows = []
@@ -401,7 +378,7 @@ def density_run(folder, header, cells, vdd):
         surroundings=SURROUNDINGS.format(vdd=vdd, signal=VAMP, noise="dc 0 ac 1", vamp=VAMP)))
     path = folder / "latch_density.txt"
     path.unlink(missing_ok=True)
-    figures = read_figures(run_batch(deck, folder / "latch_density.log"),
+    figures = read_results(run_batch(deck, folder / "latch_density.log"),
                            ["out_p_v", "out_m_v", "supply_a"])
     for name in ("out_p_v", "out_m_v"):
         if not 0 <= vdd - figures[name] <= HOLD_LIMIT:

@@ -51,6 +51,7 @@ RESISTOR_NETS = {
 }
 POLY_RESISTOR = re.compile(r"^sky130_fd_pr__res_high_po(_\d+p\d+)?$", re.IGNORECASE)
 
+
 def node(name):
     return f"v({NODES[name]})"
 

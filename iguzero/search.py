@@ -1,5 +1,6 @@
 """Decision-threshold search on a running ngspice process."""
 
+import math
 import re
 import subprocess
 
@@ -45,6 +46,31 @@ def read_printed(lines, name):
             except ValueError:
                 break
     raise SearchError(f"ngspice printed no value for {name}: {' | '.join(lines)[-300:]}")
+
+
+RESULT = re.compile(r"^(\w+) = (\S+)$")
+
+
+def read_results(text, names):
+    """Named figures printed by a run; each must be present once and be a finite number."""
+    found = {}
+    for line in text.splitlines():
+        match = RESULT.match(line.strip())
+        if not match or match.group(1) not in names:
+            continue
+        if match.group(1) in found:
+            raise SearchError(f"{match.group(1)} is printed twice")
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise SearchError(f"cannot read '{line.strip()}'") from None
+        if not math.isfinite(value):
+            raise SearchError(f"'{line.strip()}' is not a finite number")
+        found[match.group(1)] = value
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SearchError(f"the run printed no {', '.join(missing)}")
+    return found
 
 
 def run_batch(deck, log):

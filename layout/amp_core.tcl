@@ -18,6 +18,8 @@ open_assembly amp_core $cells
 # the bottom edge with a under the riser column left of the amplifier.
 set side 1.5  ;# mux to caps1
 set clear 3.0 ;# switch to the amplifier above it
+set gap 2.4   ;# either side of an amplifier
+set band 4.5  ;# supply and bias band over the top
 
 # Height of an amplifier's origin with its inn level with the array's ampin, or higher by
 # raise(n) where that would bring it within clear of its switch.
@@ -28,8 +30,6 @@ proc lift {n caps amp switch} {
     set raise($n) [expr {max(0.0, $floor - $level)}]
     return [expr {$level + $raise($n)}]
 }
-set gap 2.4   ;# either side of an amplifier
-set band 4.5  ;# supply and bias band over the top
 
 place xmux mux 0 0
 set x [expr {[lindex $size(mux) 0] + $side}]

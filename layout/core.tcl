@@ -24,7 +24,6 @@ set corridor 7.6     ;# bias to amp_core
 set pitch 0.8        ;# channel and band tracks
 set clearance 1.2    ;# channel shields to the cells
 
-set ybase 0
 set channel_bottom [expr {[lindex $size(drivers) 1] + $clearance}]
 set shield(low) [expr {$channel_bottom + 0.3}]
 foreach net $gates k {1 2 3 4 5 6 7 8 9} {
@@ -97,13 +96,11 @@ foreach side {low high} {
 
 # BIAS LINES
 # Each line leaves the bias in metal3, rises in metal2 in the corridor, and crosses the band
-# in metal3 to its drop onto amp_core. The highest line takes the leftmost riser.
-set order [lsort -real -decreasing -command {apply {{a b} {
-    expr {[py xbias $a] < [py xbias $b] ? -1 : [py xbias $a] > [py xbias $b]}
-}}} $bias_lines]
+# in metal3 to its drop onto amp_core. The highest line takes the leftmost riser, so that no
+# line leaving the bias passes another's riser.
 set riser [expr {[lindex $size(bias) 0] + $xbias + 1.2}]
-foreach net $order {
-    set y [py xbias $net]
+foreach pair [lsort -real -decreasing -index 0 [lmap net $bias_lines {list [py xbias $net] $net}]] {
+    lassign $pair y net
     set out [expr {[x2 xbias $net] + 0.3}]
     wire metal2 0.32 [x1 xbias $net] $y [expr {$out + 0.1}] $y
     rect via2 [expr {$out - 0.14}] [expr {$y - 0.14}] [expr {$out + 0.14}] [expr {$y + 0.14}]
@@ -122,10 +119,8 @@ foreach net $order {
 # They leave the mux in metal2 and rise to the top edge in the corridor, the lower one on
 # the outer column so that neither crosses the other.
 set column [expr {$xamp - 2.0}]
-foreach net [lsort -command {apply {{a b} {
-    expr {[py xamp $a] < [py xamp $b] ? -1 : [py xamp $a] > [py xamp $b] ? 1 : 0}
-}}} {vin vth}] {
-    set y [py xamp $net]
+foreach pair [lsort -real -index 0 [lmap net {vin vth} {list [py xamp $net] $net}]] {
+    lassign $pair y net
     wire metal2 0.32 $column $y [x2 xamp $net] $y
     wire metal2 0.32 $column $y $column $height
     set edge($net) $column
@@ -133,8 +128,8 @@ foreach net [lsort -command {apply {{a b} {
 }
 
 # VAMP
-# From the left end of amp_core's trunk up to the top edge, and from its right end on to
-# the latch's reference input.
+# From the left end of amp_core's trunk up to the top edge, and from 25 um inside amp_core's
+# right edge, over the end of its trunk, on to the latch's reference input.
 set y [py xamp vamp]
 set up [expr {$xamp - 2.6}]
 wire metal4 0.4 $up $y [x2 xamp vamp] $y
@@ -149,7 +144,6 @@ wire metal3 0.4 [px xamp out2] [py xamp out2] $jog [py xamp out2] $jog [py xlatc
     [px xlatch inp] [py xlatch inp]
 
 # AVDD
-set rail [expr {$height - 0.6}]
 rect metal1 0 [expr {$height - 1.2}] $width $height
 foreach x [list [px xbias avdd] [expr {$xamp + 10}] [expr {$xamp + 60}] [expr {$xamp + 140}] \
         [px xlatch avdd]] {

@@ -5,8 +5,8 @@ import pytest
 
 from iguzero import latch_noise
 from iguzero.latch_noise import (colored_noise, decisions, held_latch, noise_points, probit_fit,
-                                 read_columns, read_density, read_figures, trip_point)
-from iguzero.search import SearchError
+                                 read_columns, read_density, trip_point)
+from iguzero.search import SearchError, read_results
 
 VDD = 1.8
 
@@ -130,11 +130,11 @@ def test_density_file_must_rise_and_be_positive():
 
 
 def test_printed_figures_are_each_needed_once():
-    assert read_figures("out_p_v = 1.79\nsupply_a = 7.6e-05\n", ["out_p_v", "supply_a"]) == {
+    assert read_results("out_p_v = 1.79\nsupply_a = 7.6e-05\n", ["out_p_v", "supply_a"]) == {
         "out_p_v": 1.79, "supply_a": 7.6e-05}
     for text in ("out_p_v = 1.79\n", "out_p_v = 1.79\nout_p_v = 1.78\nsupply_a = 1e-4\n", ""):
         with pytest.raises(SearchError):
-            read_figures(text, ["out_p_v", "supply_a"])
+            read_results(text, ["out_p_v", "supply_a"])
 
 
 # NOISE RECORD
